@@ -9,7 +9,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set u
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 8
 
-.PHONY: all netlists test clean
+.PHONY: all netlists test clean dc_sweep crossings
 
 # whole circuit at typical: ones density and power
 all: netlists
@@ -26,5 +26,14 @@ build/cells/%.spice: cells/%.sch $(SCHEMATICS) xschemrc
 	$(XSCHEM) -o build/cells -N $*.spice $< > build/cells/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { cat build/cells/$*.log; echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
+# sweeps outside CI, recorded in doc/
+dc_sweep: netlists
+	python3 tools/sweep.py dc --jobs $(JOBS)
+
+crossings: netlists
+	python3 tools/sweep.py crossings --jobs $(JOBS)
+
 clean:
 	rm -rf build
+
+-include layout/layout.mk

@@ -1,5 +1,6 @@
 """Reading the modulator's bitstream out of an ngspice wrdata file."""
 
+import bisect
 import math
 
 
@@ -42,16 +43,29 @@ def level_at(times, values, when):
     """The value at a time, interpolated between the two nearest points."""
     if not times[0] <= when <= times[-1]:
         raise WaveformError(f"{when:g} s lies outside the run ({times[0]:g} to {times[-1]:g} s)")
-    low, high = 0, len(times) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= when:
-            low = middle
-        else:
-            high = middle
-    span = times[high] - times[low]
-    share = 0.0 if span == 0 else (when - times[low]) / span
-    return values[low] + share * (values[high] - values[low])
+    high = min(max(bisect.bisect_right(times, when), 1), len(times) - 1)
+    span = times[high] - times[high - 1]
+    share = 0.0 if span == 0 else (when - times[high - 1]) / span
+    return values[high - 1] + share * (values[high] - values[high - 1])
+
+
+class Integral:
+    """Running trapezoidal area of a sampled waveform, read at any time inside the run."""
+
+    def __init__(self, times, values):
+        self.times = times
+        self.area = [0.0]
+        for k in range(1, len(times)):
+            self.area.append(self.area[-1] + (values[k] + values[k - 1]) / 2 * (times[k] - times[k - 1]))
+        self.values = values
+
+    def at(self, when):
+        value = level_at(self.times, self.values, when)
+        low = max(bisect.bisect_right(self.times, when), 1) - 1
+        return self.area[low] + (self.values[low] + value) / 2 * (when - self.times[low])
+
+    def mean(self, start, stop):
+        return (self.at(stop) - self.at(start)) / (stop - start)
 
 
 def sample_bits(times, values, first, period, cycles, supply):

@@ -11,12 +11,20 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import clock  # noqa: E402
-from benches.bitstream import WaveformError, level_at, read_wrdata, sample_bits  # noqa: E402
+from benches.bitstream import Integral, WaveformError, read_wrdata, sample_bits  # noqa: E402
 from model import ideal_loop  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1 / 256e3
 RESET_CYCLES = 10
+CLOCK_START = 3
+TAIL = 20e-9
+STEP = 50e-9
+TRTOL = 1
+RAMP_CYCLE = 0
+CLOCK_WINDOW = 25e-9
+CYCLE = 8e-9
+LATCH_CYCLE = 3e-9
 INPUT = 0.3
 FULL_SCALE = 0.5
 CM_CYCLE = 50
@@ -25,10 +33,13 @@ DECK = """* whole modulator, {cycles} cycles after reset
 .include "{header}"
 .include "{netlist}"
 .include "{root}/spice/modulator.spice"
+.include "{root}/benches/pacer.spice"
 
-* a tight truncation-error bound shortens the step while the comparator regenerates,
-* where Newton otherwise diverged at fast_hot and the retries could not recover
-.option trtol=1
+* a tight truncation-error bound keeps Newton converging where the integrators slew early in phase 2,
+* and the pacers below hold the step near 0.2 ns from 2 ns ahead of each clock edge for 25 ns, which
+* covers clkgen (7 to 17 ns), the comparator and its latch at every corner, and near 0.08 ns while the
+* comparator regenerates
+.option trtol={trtol} {options}
 
 * supply, references and input ramp together, since a pin above the supply forward-biases the switch wells
 vvdd vdd_source 0 pwl(0 0 10u {vdd})
@@ -39,15 +50,13 @@ rrefp refp_source refp 100
 vrefn refn_source 0 pwl(0 0 10u 0.3)
 rrefn refn_source refn 100
 
-* input, 0.3 of full scale
+* differential input on the pins, fraction {pins} of full scale
 vinp inp_source 0 pwl(0 0 10u {inp})
 rinp inp_source inp 1k
 vinn inn_source 0 pwl(0 0 10u {inn})
 rinn inn_source inn 1k
 
 * clock and control; the clock starts once the supply is up
-* the kit's MOS model has no Newton limiting, so a long step across a switching edge diverges and
-* the retry starts from the diverged guess; the clock's flat corners hold the step at 0.25 ns there
 vclk clk_source 0 {clock}
 rclk clk_source clk 100
 cclk clk 0 10f
@@ -61,9 +70,15 @@ rtrim0 trim0 0 1k
 rshort short {short} 1k
 cbs bs 0 10f
 
+* short steps through the ramp, after every clock edge and after the release of rst
+{ramp_pacer}
+xpace_clock pacer_clock delay={clock_start} window={window} cycle={cycle}
+xpace_release pacer_edge at={release} window=25n cycle={cycle}
+xpace_latch xdut.xcore.xcmp.clke xdut.xcore.xcmp.op xdut.xcore.xcmp.on pacer_latch cycle={latch_cycle}
+
 xdut vdd 0 inp inn refp refn clk rst trim4 trim3 trim2 trim1 trim0 short bs modulator
 
-.tran 10n {stop}
+.tran {step} {stop}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -76,27 +91,22 @@ rusage traniter
 """
 
 
-def write_deck(folder, header, netlist, vdd, cycles, pins, short):
+def write_deck(folder, header, netlist, vdd, cycles, pins, short, steps):
     # rst falls in phase 1, after the comparator edge that it held, so the first decision is the latch's forced 0
     # and the comparator never fires on the exactly balanced second integrator that rst leaves behind
     release = RESET_CYCLES * PERIOD + PERIOD / 4
-    text = DECK.format(cycles=cycles, header=header, netlist=netlist, root=ROOT, vdd=vdd,
+    text = DECK.format(cycles=cycles, header=header, netlist=netlist, root=ROOT, vdd=vdd, pins=pins,
                        inp=0.55 + pins * FULL_SCALE / 2, inn=0.55 - pins * FULL_SCALE / 2,
                        short="vdd" if short else "0",
-                       clock=clock.pwl(vdd, PERIOD, 3 * PERIOD),
-                       release=f"{release:.6e}", release_end=f"{release + 5e-9:.6e}",
-                       stop=f"{(RESET_CYCLES + cycles) * PERIOD:.6e}")
+                       clock=clock.pulse(CLOCK_START * PERIOD, f"{vdd:g}"), clock_start=f"{CLOCK_START * PERIOD:.9e}",
+                       release=f"{release:.9e}", release_end=f"{release + 5e-9:.9e}",
+                       step=f"{steps.step:g}", trtol=f"{steps.trtol:g}", window=f"{steps.window:g}",
+                       cycle=f"{steps.cycle:g}", ramp_pacer=(f"xpace_ramp pacer_edge at=1n window=10u cycle={steps.ramp_cycle:g}"
+                                   if steps.ramp_cycle else "* no pacer through the supply ramp"), latch_cycle=f"{steps.latch_cycle:g}",
+                       options=" ".join(steps.option), stop=f"{(RESET_CYCLES + cycles) * PERIOD + TAIL:.9e}")
     path = folder / "modulator.sp"
     path.write_text(text)
     return path
-
-
-def mean(times, values, start, stop):
-    """Time average of a piecewise-linear waveform over a window."""
-    total, inside = 0.0, [start] + [t for t in times if start < t < stop] + [stop]
-    for left, right in zip(inside, inside[1:]):
-        total += (level_at(times, values, left) + level_at(times, values, right)) / 2 * (right - left)
-    return total / (stop - start)
 
 
 def figures(waves, vdd, cycles, loop_input):
@@ -109,6 +119,7 @@ def figures(waves, vdd, cycles, loop_input):
 
     # bits are read in phase 2, long after the comparator fired at the start of phase 1
     bits = sample_bits(times, wave["v(bs)"], start + 0.75 * PERIOD, PERIOD, cycles, vdd)
+    (Path(waves).parent / "bits.txt").write_text("".join(map(str, bits)) + "\n")
     density = sum(bits) / cycles
     ideal = ideal_loop.density(loop_input, cycles, bits[0])
 
@@ -124,9 +135,9 @@ def figures(waves, vdd, cycles, loop_input):
         "density": density,
         "ideal_density": ideal,
         "density_error": abs(density - ideal),
-        "power_uw": mean(times, power, start, stop) * 1e6,
-        "vg1_cm_v": mean(times, vg1, *window),
-        "vg2_cm_v": mean(times, vg2, *window),
+        "power_uw": Integral(times, power).mean(start, stop) * 1e6,
+        "vg1_cm_v": Integral(times, vg1).mean(*window),
+        "vg2_cm_v": Integral(times, vg2).mean(*window),
     }
 
 
@@ -135,12 +146,19 @@ def main():
     parser.add_argument("--cycles", type=int, default=400)
     parser.add_argument("--pins", type=float, default=INPUT, help="differential input on the pins, fraction of full scale")
     parser.add_argument("--short", action="store_true", help="hold short high, so the loop sees zero input")
+    parser.add_argument("--step", type=float, default=STEP, help="largest time step outside the paced windows, s")
+    parser.add_argument("--window", type=float, default=CLOCK_WINDOW, help="paced time after each clock edge, s")
+    parser.add_argument("--cycle", type=float, default=CYCLE, help="period of the clock pacer's sine, s")
+    parser.add_argument("--latch-cycle", type=float, default=LATCH_CYCLE, help="period of the latch pacer's sine, s")
+    parser.add_argument("--ramp-cycle", type=float, default=RAMP_CYCLE, help="period of a pacer through the supply ramp, s")
+    parser.add_argument("--trtol", type=float, default=TRTOL, help="truncation-error factor")
+    parser.add_argument("--option", action="append", default=[], help="another simulator option, name=value")
     arguments = parser.parse_args()
     loop_input = 0.0 if arguments.short else arguments.pins
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, arguments.cycles,
-                      arguments.pins, arguments.short)
+                      arguments.pins, arguments.short, arguments)
 
     log = folder / "modulator.log"
     with open(log, "w") as output:

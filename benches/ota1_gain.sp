@@ -8,7 +8,9 @@
 .param gap=10n
 .param edge=5n
 .param hold=15u
-.param start=25u
+.param start=75u
+.csparam start={start}
+.csparam hold={hold}
 
 vdd vdd 0 {vdd}
 xbias vdd 0 ibias_ota1 ibias_ota2 ibias_trim bias
@@ -40,7 +42,8 @@ rp1b p1b_s p1b 100
 rp2 p2_s p2 100
 rp2b p2b_s p2b 100
 
-xota vdd 0 inp inn outp outn ibias_ota1 foldp foldn p1 p1b p2 p2b refp refn ota1
+xota vdd 0 inp inn outp outn ibias_ota1 foldp foldn p1 p1b p2 p2b refp refn
++ gnp gnp gnn gnn gpp gpp gpn gpn ctrl ctrl ota1
 
 * capacitive feedback sets the output level, the input error gives the gain
 cs1 srcp inp 2p
@@ -74,7 +77,8 @@ xr4 outp rstb outn vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 .control
 save v(outp) v(outn) v(inp) v(inn)
-tran 10n 132u
+let stop = start + 7*hold + 2u
+tran 10n $&stop
 let vod = v(outp) - v(outn)
 let vid = v(inp) - v(inn)
 let voc = (v(outp) + v(outn))/2
@@ -86,7 +90,7 @@ let vo0 = 0
 let vi0 = 0
 let worst_drift = 0
 while level < 7
-  let tlevel = 25u + (level + 1)*15u
+  let tlevel = start + (level + 1)*hold
   let tend = 3.90625u*floor(tlevel/3.90625u) - 50n
   let tbeg = tend - 0.5u
   let tbeg_prev = tbeg - 3.90625u

@@ -1,13 +1,12 @@
 """Start-up time and virtual-ground levels from the waveforms written by the startup deck."""
 
-import bisect
 import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.bitstream import WaveformError, read_wrdata  # noqa: E402
+from benches.bitstream import Integral, WaveformError, read_wrdata  # noqa: E402
 
 PERIOD = 1 / 256e3
 TOLERANCE = 0.05
@@ -34,30 +33,6 @@ GROUNDS = {"vg1": ("v(vg1p)", "v(vg1n)"), "vg2": ("v(vg2p)", "v(vg2n)")}
 # starts to fire at the release and moves the logic current by several percent with the bit pattern
 REFERENCE = (16 * PERIOD, 20 * PERIOD)
 AFTER_RELEASE = (30 * PERIOD, 31 * PERIOD)
-
-
-class Integral:
-    """Running trapezoidal area of a sampled waveform, read at any time inside the run."""
-
-    def __init__(self, times, values):
-        self.times = times
-        self.area = [0.0]
-        for k in range(1, len(times)):
-            self.area.append(self.area[-1] + (values[k] + values[k - 1]) / 2 * (times[k] - times[k - 1]))
-        self.values = values
-
-    def at(self, when):
-        if not self.times[0] <= when <= self.times[-1]:
-            raise WaveformError(f"{when:g} s lies outside the run ({self.times[0]:g} to {self.times[-1]:g} s)")
-        high = min(max(bisect.bisect_right(self.times, when), 1), len(self.times) - 1)
-        low = high - 1
-        span = self.times[high] - self.times[low]
-        share = 0.0 if span == 0 else (when - self.times[low]) / span
-        value = self.values[low] + share * (self.values[high] - self.values[low])
-        return self.area[low] + (self.values[low] + value) / 2 * (when - self.times[low])
-
-    def mean(self, start, stop):
-        return (self.at(stop) - self.at(start)) / (stop - start)
 
 
 def settling_time(times, values, reference, window=PERIOD, step=PERIOD / 20, tolerance=TOLERANCE):

@@ -27,8 +27,12 @@ rinp inp_source inp 1k
 vinn inn_source 0 dc 0.55 pwl(0 0 10u 0.55)
 rinn inn_source inn 1k
 
-* running clock, typed by python3 benches/clock.py vclk clk_run --delay 11.71875e-6
-vclk clk_run 0 pwl(0.000000e+00 {vdd*0} 2.500000e-10 {vdd*0.05} 5.000000e-10 {vdd*0.1} 7.500000e-10 {vdd*0.15} 1.000000e-09 {vdd*0.2} 1.250000e-09 {vdd*0.25} 1.500000e-09 {vdd*0.3} 1.750000e-09 {vdd*0.35} 2.000000e-09 {vdd*0.4} 2.250000e-09 {vdd*0.45} 2.500000e-09 {vdd*0.5} 2.750000e-09 {vdd*0.55} 3.000000e-09 {vdd*0.6} 3.250000e-09 {vdd*0.65} 3.500000e-09 {vdd*0.7} 3.750000e-09 {vdd*0.75} 4.000000e-09 {vdd*0.8} 4.250000e-09 {vdd*0.85} 4.500000e-09 {vdd*0.9} 4.750000e-09 {vdd*0.95} 5.000000e-09 {vdd*1} 5.250000e-09 {vdd*1} 5.500000e-09 {vdd*1} 5.750000e-09 {vdd*1} 6.000000e-09 {vdd*1} 6.250000e-09 {vdd*1} 6.500000e-09 {vdd*1} 6.750000e-09 {vdd*1} 7.000000e-09 {vdd*1} 7.250000e-09 {vdd*1} 7.500000e-09 {vdd*1} 7.750000e-09 {vdd*1} 8.000000e-09 {vdd*1} 8.250000e-09 {vdd*1} 8.500000e-09 {vdd*1} 8.750000e-09 {vdd*1} 9.000000e-09 {vdd*1} 9.250000e-09 {vdd*1} 9.500000e-09 {vdd*1} 9.750000e-09 {vdd*1} 1.000000e-08 {vdd*1} 1.025000e-08 {vdd*1} 1.050000e-08 {vdd*1} 1.075000e-08 {vdd*1} 1.100000e-08 {vdd*1} 1.125000e-08 {vdd*1} 1.150000e-08 {vdd*1} 1.175000e-08 {vdd*1} 1.200000e-08 {vdd*1} 1.225000e-08 {vdd*1} 1.250000e-08 {vdd*1} 1.275000e-08 {vdd*1} 1.300000e-08 {vdd*1} 1.325000e-08 {vdd*1} 1.350000e-08 {vdd*1} 1.375000e-08 {vdd*1} 1.400000e-08 {vdd*1} 1.425000e-08 {vdd*1} 1.450000e-08 {vdd*1} 1.475000e-08 {vdd*1} 1.500000e-08 {vdd*1} 1.525000e-08 {vdd*1} 1.550000e-08 {vdd*1} 1.575000e-08 {vdd*1} 1.600000e-08 {vdd*1} 1.625000e-08 {vdd*1} 1.650000e-08 {vdd*1} 1.675000e-08 {vdd*1} 1.700000e-08 {vdd*1} 1.725000e-08 {vdd*1} 1.750000e-08 {vdd*1} 1.775000e-08 {vdd*1} 1.800000e-08 {vdd*1} 1.825000e-08 {vdd*1} 1.850000e-08 {vdd*1} 1.875000e-08 {vdd*1} 1.900000e-08 {vdd*1} 1.925000e-08 {vdd*1} 1.950000e-08 {vdd*1} 1.975000e-08 {vdd*1} 2.000000e-08 {vdd*1} 2.025000e-08 {vdd*1} 2.050000e-08 {vdd*1} 2.075000e-08 {vdd*1} 2.100000e-08 {vdd*1} 2.125000e-08 {vdd*1} 2.150000e-08 {vdd*1} 2.175000e-08 {vdd*1} 2.200000e-08 {vdd*1} 2.225000e-08 {vdd*1} 2.250000e-08 {vdd*1} 2.275000e-08 {vdd*1} 2.300000e-08 {vdd*1} 2.325000e-08 {vdd*1} 2.350000e-08 {vdd*1} 2.375000e-08 {vdd*1} 2.400000e-08 {vdd*1} 2.425000e-08 {vdd*1} 2.450000e-08 {vdd*1} 2.475000e-08 {vdd*1} 2.500000e-08 {vdd*1} 1.953125e-06 {vdd*1} 1.953375e-06 {vdd*0.95} 1.953625e-06 {vdd*0.9} 1.953875e-06 {vdd*0.85} 1.954125e-06 {vdd*0.8} 1.954375e-06 {vdd*0.75} 1.954625e-06 {vdd*0.7} 1.954875e-06 {vdd*0.65} 1.955125e-06 {vdd*0.6} 1.955375e-06 {vdd*0.55} 1.955625e-06 {vdd*0.5} 1.955875e-06 {vdd*0.45} 1.956125e-06 {vdd*0.4} 1.956375e-06 {vdd*0.35} 1.956625e-06 {vdd*0.3} 1.956875e-06 {vdd*0.25} 1.957125e-06 {vdd*0.2} 1.957375e-06 {vdd*0.15} 1.957625e-06 {vdd*0.1} 1.957875e-06 {vdd*0.05} 1.958125e-06 {vdd*0} 1.958375e-06 {vdd*0} 1.958625e-06 {vdd*0} 1.958875e-06 {vdd*0} 1.959125e-06 {vdd*0} 1.959375e-06 {vdd*0} 1.959625e-06 {vdd*0} 1.959875e-06 {vdd*0} 1.960125e-06 {vdd*0} 1.960375e-06 {vdd*0} 1.960625e-06 {vdd*0} 1.960875e-06 {vdd*0} 1.961125e-06 {vdd*0} 1.961375e-06 {vdd*0} 1.961625e-06 {vdd*0} 1.961875e-06 {vdd*0} 1.962125e-06 {vdd*0} 1.962375e-06 {vdd*0} 1.962625e-06 {vdd*0} 1.962875e-06 {vdd*0} 1.963125e-06 {vdd*0} 1.963375e-06 {vdd*0} 1.963625e-06 {vdd*0} 1.963875e-06 {vdd*0} 1.964125e-06 {vdd*0} 1.964375e-06 {vdd*0} 1.964625e-06 {vdd*0} 1.964875e-06 {vdd*0} 1.965125e-06 {vdd*0} 1.965375e-06 {vdd*0} 1.965625e-06 {vdd*0} 1.965875e-06 {vdd*0} 1.966125e-06 {vdd*0} 1.966375e-06 {vdd*0} 1.966625e-06 {vdd*0} 1.966875e-06 {vdd*0} 1.967125e-06 {vdd*0} 1.967375e-06 {vdd*0} 1.967625e-06 {vdd*0} 1.967875e-06 {vdd*0} 1.968125e-06 {vdd*0} 1.968375e-06 {vdd*0} 1.968625e-06 {vdd*0} 1.968875e-06 {vdd*0} 1.969125e-06 {vdd*0} 1.969375e-06 {vdd*0} 1.969625e-06 {vdd*0} 1.969875e-06 {vdd*0} 1.970125e-06 {vdd*0} 1.970375e-06 {vdd*0} 1.970625e-06 {vdd*0} 1.970875e-06 {vdd*0} 1.971125e-06 {vdd*0} 1.971375e-06 {vdd*0} 1.971625e-06 {vdd*0} 1.971875e-06 {vdd*0} 1.972125e-06 {vdd*0} 1.972375e-06 {vdd*0} 1.972625e-06 {vdd*0} 1.972875e-06 {vdd*0} 1.973125e-06 {vdd*0} 1.973375e-06 {vdd*0} 1.973625e-06 {vdd*0} 1.973875e-06 {vdd*0} 1.974125e-06 {vdd*0} 1.974375e-06 {vdd*0} 1.974625e-06 {vdd*0} 1.974875e-06 {vdd*0} 1.975125e-06 {vdd*0} 1.975375e-06 {vdd*0} 1.975625e-06 {vdd*0} 1.975875e-06 {vdd*0} 1.976125e-06 {vdd*0} 1.976375e-06 {vdd*0} 1.976625e-06 {vdd*0} 1.976875e-06 {vdd*0} 1.977125e-06 {vdd*0} 1.977375e-06 {vdd*0} 1.977625e-06 {vdd*0} 1.977875e-06 {vdd*0} 1.978125e-06 {vdd*0} 3.906250e-06 {vdd*0}) r=0 td=1.171875e-05
+* running clock from the third period, with short steps after every edge
+vclk clk_run 0 pulse(0 {vdd} {clock_start} 5n 5n {period/2-5n} {period})
+.include pacer.spice
+xpace_clock pacer_clock delay={clock_start}
+xpace_release pacer_edge at={release}
+xpace_latch xdut.xcmp.clke xdut.xcmp.op xdut.xcmp.on pacer_latch
 
 * phase holds
 * The running clock passes while gate is 1, and level takes over while gate is 0. Both switch only
@@ -73,14 +77,14 @@ xhold4 xdut.s1p stb_hold
 xhold5 xdut.s1n stb_hold
 xhold6 xdut.s2p stb_hold
 xhold7 xdut.s2n stb_hold
-xhold8 xdut.xint1.xota.ctrl stb_hold
+xhold8 xdut.xint1.ctrl stb_hold
 xhold9 xdut.xint2.xota.vctl stb_hold
 xhold10 bs stb_hold
 xhold11 xdut.bsb stb_hold
 xhold12 xdut.xcmp.op stb_hold
 xhold13 xdut.xcmp.on stb_hold
-* slave latch of the rstc flip-flop, a kit net
-xhold14 xdut.xclk.xrsd.net5 stb_hold
+* the rstc latch
+xhold14 xdut.xclk.hold stb_hold
 .csparam holds=15
 
 * nodes left free, whose .ac operating point must equal the transient's
@@ -92,10 +96,10 @@ xwatch0 xdut.foldp stb_watch
 xwatch1 xdut.foldn stb_watch
 xwatch2 xdut.xint1.xota.sp stb_watch
 xwatch3 xdut.xint1.xota.sn stb_watch
-xwatch4 xdut.xint1.xota.gnp stb_watch
-xwatch5 xdut.xint1.xota.gnn stb_watch
-xwatch6 xdut.xint1.xota.gpp stb_watch
-xwatch7 xdut.xint1.xota.gpn stb_watch
+xwatch4 xdut.xint1.gnp stb_watch
+xwatch5 xdut.xint1.gnn stb_watch
+xwatch6 xdut.xint1.gpp stb_watch
+xwatch7 xdut.xint1.gpn stb_watch
 xwatch8 xdut.xint1.xota.tail stb_watch
 xwatch9 xdut.xint1.xota.nbias stb_watch
 xwatch10 xdut.xint1.xota.vrn stb_watch
@@ -123,11 +127,11 @@ iinj_int1p 0 vg1p dc 0 ac 0
 iinj_int1n 0 vg1n dc 0 ac 0
 iinj_int2p 0 vg2p dc 0 ac 0
 iinj_int2n 0 vg2n dc 0 ac 0
-iinj_boost_n1 0 xdut.xint1.xota.gnp_b dc 0 ac 0
-iinj_boost_n2 0 xdut.xint1.xota.gnn_b dc 0 ac 0
-iinj_boost_p1 0 xdut.xint1.xota.gpp_b dc 0 ac 0
-iinj_boost_p2 0 xdut.xint1.xota.gpn_b dc 0 ac 0
-iinj_cmfb1 0 xdut.xint1.xota.ctrl_b dc 0 ac 0
+iinj_boost_n1 0 xdut.xint1.gnp_b dc 0 ac 0
+iinj_boost_n2 0 xdut.xint1.gnn_b dc 0 ac 0
+iinj_boost_p1 0 xdut.xint1.gpp_b dc 0 ac 0
+iinj_boost_p2 0 xdut.xint1.gpn_b dc 0 ac 0
+iinj_cmfb1 0 xdut.xint1.ctrl_b dc 0 ac 0
 iinj_cmfb2 0 xdut.xint2.xota.vctl_b dc 0 ac 0
 
 .csparam clock_high={vdd}
@@ -155,11 +159,11 @@ while k < watches
   save xwatch$&k$track
   let k = k + 1
 end
-save vg1p vg1n vg2p vg2n xdut.xint1.xota.gnp_b xdut.xint1.xota.gnn_b xdut.xint1.xota.gpp_b xdut.xint1.xota.gpn_b
-save xdut.xint1.xota.ctrl_b xdut.xint2.xota.vctl_b
+save vg1p vg1n vg2p vg2n xdut.xint1.gnp_b xdut.xint1.gnn_b xdut.xint1.gpp_b xdut.xint1.gpn_b
+save xdut.xint1.ctrl_b xdut.xint2.xota.vctl_b
 save i(v.xdut.xint1.vprobep) i(v.xdut.xint1.vproben) i(v.xdut.xint2.vprobep) i(v.xdut.xint2.vproben)
-save i(v.xdut.xint1.xota.vprobe_bn1) i(v.xdut.xint1.xota.vprobe_bn2) i(v.xdut.xint1.xota.vprobe_bp1)
-save i(v.xdut.xint1.xota.vprobe_bp2) i(v.xdut.xint1.xota.vprobe_cm) i(v.xdut.xint2.xota.vprobe_cm)
+save i(v.xdut.xint1.vprobe_bn1) i(v.xdut.xint1.vprobe_bn2) i(v.xdut.xint1.vprobe_bp1)
+save i(v.xdut.xint1.vprobe_bp2) i(v.xdut.xint1.vprobe_cm) i(v.xdut.xint2.xota.vprobe_cm)
 
 run
 rusage traniter
@@ -258,69 +262,69 @@ foreach phase 2 1
   alter @iinj_int2n[acmag] = 0
 
   * boosters of the first OTA
-  alter @v.xdut.xint1.xota.vprobe_bn1[acmag] = 1
+  alter @v.xdut.xint1.vprobe_bn1[acmag] = 1
   ac $sweep
-  let boost_n1_v_node = v(xdut.xint1.xota.gnp_b)
-  let boost_n1_v_probe = i(v.xdut.xint1.xota.vprobe_bn1)
+  let boost_n1_v_node = v(xdut.xint1.gnp_b)
+  let boost_n1_v_probe = i(v.xdut.xint1.vprobe_bn1)
   wrdata stb_loops_p{$phase}.txt boost_n1_v_node boost_n1_v_probe
-  alter @v.xdut.xint1.xota.vprobe_bn1[acmag] = 0
+  alter @v.xdut.xint1.vprobe_bn1[acmag] = 0
   alter @iinj_boost_n1[acmag] = 1
   ac $sweep
-  let boost_n1_i_node = v(xdut.xint1.xota.gnp_b)
-  let boost_n1_i_probe = i(v.xdut.xint1.xota.vprobe_bn1)
+  let boost_n1_i_node = v(xdut.xint1.gnp_b)
+  let boost_n1_i_probe = i(v.xdut.xint1.vprobe_bn1)
   wrdata stb_loops_p{$phase}.txt boost_n1_i_node boost_n1_i_probe
   alter @iinj_boost_n1[acmag] = 0
 
-  alter @v.xdut.xint1.xota.vprobe_bn2[acmag] = 1
+  alter @v.xdut.xint1.vprobe_bn2[acmag] = 1
   ac $sweep
-  let boost_n2_v_node = v(xdut.xint1.xota.gnn_b)
-  let boost_n2_v_probe = i(v.xdut.xint1.xota.vprobe_bn2)
+  let boost_n2_v_node = v(xdut.xint1.gnn_b)
+  let boost_n2_v_probe = i(v.xdut.xint1.vprobe_bn2)
   wrdata stb_loops_p{$phase}.txt boost_n2_v_node boost_n2_v_probe
-  alter @v.xdut.xint1.xota.vprobe_bn2[acmag] = 0
+  alter @v.xdut.xint1.vprobe_bn2[acmag] = 0
   alter @iinj_boost_n2[acmag] = 1
   ac $sweep
-  let boost_n2_i_node = v(xdut.xint1.xota.gnn_b)
-  let boost_n2_i_probe = i(v.xdut.xint1.xota.vprobe_bn2)
+  let boost_n2_i_node = v(xdut.xint1.gnn_b)
+  let boost_n2_i_probe = i(v.xdut.xint1.vprobe_bn2)
   wrdata stb_loops_p{$phase}.txt boost_n2_i_node boost_n2_i_probe
   alter @iinj_boost_n2[acmag] = 0
 
-  alter @v.xdut.xint1.xota.vprobe_bp1[acmag] = 1
+  alter @v.xdut.xint1.vprobe_bp1[acmag] = 1
   ac $sweep
-  let boost_p1_v_node = v(xdut.xint1.xota.gpp_b)
-  let boost_p1_v_probe = i(v.xdut.xint1.xota.vprobe_bp1)
+  let boost_p1_v_node = v(xdut.xint1.gpp_b)
+  let boost_p1_v_probe = i(v.xdut.xint1.vprobe_bp1)
   wrdata stb_loops_p{$phase}.txt boost_p1_v_node boost_p1_v_probe
-  alter @v.xdut.xint1.xota.vprobe_bp1[acmag] = 0
+  alter @v.xdut.xint1.vprobe_bp1[acmag] = 0
   alter @iinj_boost_p1[acmag] = 1
   ac $sweep
-  let boost_p1_i_node = v(xdut.xint1.xota.gpp_b)
-  let boost_p1_i_probe = i(v.xdut.xint1.xota.vprobe_bp1)
+  let boost_p1_i_node = v(xdut.xint1.gpp_b)
+  let boost_p1_i_probe = i(v.xdut.xint1.vprobe_bp1)
   wrdata stb_loops_p{$phase}.txt boost_p1_i_node boost_p1_i_probe
   alter @iinj_boost_p1[acmag] = 0
 
-  alter @v.xdut.xint1.xota.vprobe_bp2[acmag] = 1
+  alter @v.xdut.xint1.vprobe_bp2[acmag] = 1
   ac $sweep
-  let boost_p2_v_node = v(xdut.xint1.xota.gpn_b)
-  let boost_p2_v_probe = i(v.xdut.xint1.xota.vprobe_bp2)
+  let boost_p2_v_node = v(xdut.xint1.gpn_b)
+  let boost_p2_v_probe = i(v.xdut.xint1.vprobe_bp2)
   wrdata stb_loops_p{$phase}.txt boost_p2_v_node boost_p2_v_probe
-  alter @v.xdut.xint1.xota.vprobe_bp2[acmag] = 0
+  alter @v.xdut.xint1.vprobe_bp2[acmag] = 0
   alter @iinj_boost_p2[acmag] = 1
   ac $sweep
-  let boost_p2_i_node = v(xdut.xint1.xota.gpn_b)
-  let boost_p2_i_probe = i(v.xdut.xint1.xota.vprobe_bp2)
+  let boost_p2_i_node = v(xdut.xint1.gpn_b)
+  let boost_p2_i_probe = i(v.xdut.xint1.vprobe_bp2)
   wrdata stb_loops_p{$phase}.txt boost_p2_i_node boost_p2_i_probe
   alter @iinj_boost_p2[acmag] = 0
 
   * common-mode loops
-  alter @v.xdut.xint1.xota.vprobe_cm[acmag] = 1
+  alter @v.xdut.xint1.vprobe_cm[acmag] = 1
   ac $sweep
-  let cmfb1_v_node = v(xdut.xint1.xota.ctrl_b)
-  let cmfb1_v_probe = i(v.xdut.xint1.xota.vprobe_cm)
+  let cmfb1_v_node = v(xdut.xint1.ctrl_b)
+  let cmfb1_v_probe = i(v.xdut.xint1.vprobe_cm)
   wrdata stb_loops_p{$phase}.txt cmfb1_v_node cmfb1_v_probe
-  alter @v.xdut.xint1.xota.vprobe_cm[acmag] = 0
+  alter @v.xdut.xint1.vprobe_cm[acmag] = 0
   alter @iinj_cmfb1[acmag] = 1
   ac $sweep
-  let cmfb1_i_node = v(xdut.xint1.xota.ctrl_b)
-  let cmfb1_i_probe = i(v.xdut.xint1.xota.vprobe_cm)
+  let cmfb1_i_node = v(xdut.xint1.ctrl_b)
+  let cmfb1_i_probe = i(v.xdut.xint1.vprobe_cm)
   wrdata stb_loops_p{$phase}.txt cmfb1_i_node cmfb1_i_probe
   alter @iinj_cmfb1[acmag] = 0
 

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by tools/schematics/bias.py, edit the script and rerun it} -300 -80 0 0 0.25 0.25 {}
 C {iopin.sym} -300 40 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 80 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 120 0 0 {name=p3 lab=iota1}

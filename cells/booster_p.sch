@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by tools/schematics/ota1.py, edit the script and rerun it} -400 -80 0 0 0.25 0.25 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=ref}
@@ -39,10 +38,4 @@ C {lab_pin.sym} 1460 30 0 1 {name=l17 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1420 0 0 0 {name=l18 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 1460 -30 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1460 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 1800 0 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1800 -30 0 0 {name=l21 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1800 30 0 0 {name=l22 sig_type=std_logic lab=vss}
 T {cascode gate wiring} 1860 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 320 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 290 0 0 {name=l23 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 0 350 0 0 {name=l24 sig_type=std_logic lab=vss}

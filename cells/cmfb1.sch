@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by tools/schematics/ota1.py, edit the script and rerun it} -400 -80 0 0 0.25 0.25 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=outp}
@@ -129,9 +128,3 @@ C {lab_pin.sym} 1820 990 0 1 {name=l81 sig_type=std_logic lab=ctrl}
 C {lab_pin.sym} 1780 960 0 0 {name=l82 sig_type=std_logic lab=p1b}
 C {lab_pin.sym} 1820 930 0 1 {name=l83 sig_type=std_logic lab=bottom}
 C {lab_pin.sym} 1820 960 0 1 {name=l84 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 0 1280 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 1250 0 0 {name=l85 sig_type=std_logic lab=ctrl}
-C {lab_pin.sym} 0 1310 0 0 {name=l86 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 360 1280 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 360 1250 0 0 {name=l87 sig_type=std_logic lab=bottom}
-C {lab_pin.sym} 360 1310 0 0 {name=l88 sig_type=std_logic lab=vss}

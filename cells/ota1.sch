@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by tools/schematics/ota1.py, edit the script and rerun it} -400 -80 0 0 0.25 0.25 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=inp}
@@ -20,6 +19,17 @@ C {ipin.sym} -400 440 0 0 {name=p12 lab=p2}
 C {ipin.sym} -400 480 0 0 {name=p13 lab=p2b}
 C {ipin.sym} -400 520 0 0 {name=p14 lab=refp}
 C {ipin.sym} -400 560 0 0 {name=p15 lab=refn}
+C {iopin.sym} -400 600 0 0 {name=p16 lab=gnp}
+C {iopin.sym} -400 640 0 0 {name=p17 lab=gnp_b}
+C {iopin.sym} -400 680 0 0 {name=p18 lab=gnn}
+C {iopin.sym} -400 720 0 0 {name=p19 lab=gnn_b}
+C {iopin.sym} -400 760 0 0 {name=p20 lab=gpp}
+C {iopin.sym} -400 800 0 0 {name=p21 lab=gpp_b}
+C {iopin.sym} -400 840 0 0 {name=p22 lab=gpn}
+C {iopin.sym} -400 880 0 0 {name=p23 lab=gpn_b}
+C {iopin.sym} -400 920 0 0 {name=p24 lab=ctrl}
+C {iopin.sym} -400 960 0 0 {name=p25 lab=ctrl_b}
+T {loop-break terminals, joined one level up} -360 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MB1 l=3u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
@@ -176,43 +186,3 @@ C {lab_pin.sym} -100 1320 0 0 {name=l109 sig_type=std_logic lab=p2}
 C {lab_pin.sym} -100 1340 0 0 {name=l110 sig_type=std_logic lab=p2b}
 C {lab_pin.sym} -100 1360 0 0 {name=l111 sig_type=std_logic lab=refp}
 C {lab_pin.sym} -100 1380 0 0 {name=l112 sig_type=std_logic lab=refn}
-C {vsource.sym} 360 1280 0 0 {name=vprobe_bn1 value=0 savecurrent=false}
-C {lab_pin.sym} 360 1250 0 0 {name=l113 sig_type=std_logic lab=gnp_b}
-C {lab_pin.sym} 360 1310 0 0 {name=l114 sig_type=std_logic lab=gnp}
-T {stability bench probes, shorted in normal use} 420 1320 0 0 0.2 0.2 {}
-C {vsource.sym} 720 1280 0 0 {name=vprobe_bn2 value=0 savecurrent=false}
-C {lab_pin.sym} 720 1250 0 0 {name=l115 sig_type=std_logic lab=gnn_b}
-C {lab_pin.sym} 720 1310 0 0 {name=l116 sig_type=std_logic lab=gnn}
-C {vsource.sym} 1080 1280 0 0 {name=vprobe_bp1 value=0 savecurrent=false}
-C {lab_pin.sym} 1080 1250 0 0 {name=l117 sig_type=std_logic lab=gpp_b}
-C {lab_pin.sym} 1080 1310 0 0 {name=l118 sig_type=std_logic lab=gpp}
-C {vsource.sym} 1440 1280 0 0 {name=vprobe_bp2 value=0 savecurrent=false}
-C {lab_pin.sym} 1440 1250 0 0 {name=l119 sig_type=std_logic lab=gpn_b}
-C {lab_pin.sym} 1440 1310 0 0 {name=l120 sig_type=std_logic lab=gpn}
-C {vsource.sym} 1800 1280 0 0 {name=vprobe_cm value=0 savecurrent=false}
-C {lab_pin.sym} 1800 1250 0 0 {name=l121 sig_type=std_logic lab=ctrl_b}
-C {lab_pin.sym} 1800 1310 0 0 {name=l122 sig_type=std_logic lab=ctrl}
-C {sg13g2_pr/cap_cpara.sym} 0 1600 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 1570 0 0 {name=l123 sig_type=std_logic lab=foldp}
-C {lab_pin.sym} 0 1630 0 0 {name=l124 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 360 1600 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 360 1570 0 0 {name=l125 sig_type=std_logic lab=foldn}
-C {lab_pin.sym} 360 1630 0 0 {name=l126 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 720 1600 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 720 1570 0 0 {name=l127 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 720 1630 0 0 {name=l128 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 1080 1600 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1080 1570 0 0 {name=l129 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 1080 1630 0 0 {name=l130 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 1440 1600 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1440 1570 0 0 {name=l131 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1440 1630 0 0 {name=l132 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 1600 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1800 1570 0 0 {name=l133 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1800 1630 0 0 {name=l134 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 1920 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 1890 0 0 {name=l135 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 0 1950 0 0 {name=l136 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 360 1920 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 360 1890 0 0 {name=l137 sig_type=std_logic lab=ctrl}
-C {lab_pin.sym} 360 1950 0 0 {name=l138 sig_type=std_logic lab=vdd}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by tools/schematics/trimdac.py, edit the script and rerun it} -300 -80 0 0 0.25 0.25 {}
+T {typed out by cells/trimdac.py, edit the script and rerun it} -300 -80 0 0 0.25 0.25 {}
 C {iopin.sym} -300 40 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 80 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 120 0 0 {name=p3 lab=ibias}
@@ -15,12 +15,12 @@ C {iopin.sym} -300 280 0 0 {name=p7 lab=trim1}
 C {iopin.sym} -300 320 0 0 {name=p8 lab=trim0}
 C {iopin.sym} -300 360 0 0 {name=p9 lab=outp}
 C {iopin.sym} -300 400 0 0 {name=p10 lab=outn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MD l=10u w=8.5u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MD l=10u w=10u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 30 0 0 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 220 -30 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {17 unit fingers, so the LSB (2 units) is 2/17 of ibias, 0.0118 of the ota1 tail} 240 40 0 0 0.2 0.2 {}
+T {20 unit fingers, so the LSB (2 units) is 2/20 of ibias, about 1.55 mV at 0 C} 240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MU0 l=10u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 30 0 0 {name=l5 sig_type=std_logic lab=s0}
 C {lab_pin.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=ibias}

@@ -57,6 +57,18 @@ Resolution read wrong at reltol 1e-4 (fast_hot)
 Non-overlap gap of 1.04 ns (fast_hot)
    The delay line was sized from a cell delay measured with a 5 ns input edge, but with sharp edges the cell is 0.3 ns. The line has 12 cells.
 
+clkgen with 194 transistors
+   Twelve delay cells and a flip-flop made clkgen 194 of the circuit's 453 transistors, which set the cost of every Newton iteration of the whole-circuit run. Each phase is now one cross-coupled stage whose nand2 discharges a 0.87 pF cap_cmim through two series NMOS, which sets the gap (2.9 ns at fast_hot), while the two parallel PMOS recharge it fast for the early-phase lead. rstc is a latch of two nand2 cells. The cell has 72 transistors. Plain inverters as the delay stage would give 68, but need twice the capacitance and switch last about 20 ns after the clock edge at the slow corners.
+
+clkgen gap read from a coarse step (fast_hot)
+   The first clkgen deck capped the step at 10 ns and read the old delay line's gap as -0.06 ns, because ngspice crossed the whole transition of the line in one step. The deck now uses the same pacers as the other benches.
+
+clkgen early-phase lead of 0.32 ns (typ)
+   short rose at a clock edge in the first clkgen deck, so p1i fell with short instead of with p1. short now rises in the middle of phase 2.
+
+rstc 37 ps ahead of p2 (typ)
+   The latch clears rstc from p2b, which switches while p2 is still rising, so a row requiring rstc to fall after p2 failed. The hazard that matters is a decision taken while p1 is high, so the row measures rstc's distance from the p1 edges on either side.
+
 Whole circuit
 -------------
 
@@ -74,6 +86,43 @@ Timestep too small at clock edges (typ)
 
 Whole circuit stopped in cycle 278 at fast_hot
    With the short-step clock the run at typ, slow_cold and slow_hot completes 400 cycles, but at fast_hot it stops 7 ns after a rising clock edge in cycle 278 after reset. The same diagnostic build of the PSP model showed Newton iterates of up to 3 V inside the StrongARM comparator as it fired, at steps of 10 to 100 ps, so the short-step window does not cover this event. A restart from the node voltages saved 8 ns before that edge ran through it without failing, which suggests that the divergence depends on the step history rather than on the circuit state. Attempt 1 was the short-step clock itself. Attempt 2 ran the same fast_hot deck with trapezoidal integration in place of gear, and it stopped earlier, in cycle 32 (164 us). Attempt 3 tightened the truncation-error bound (trtol=1 against the default of 7), which shortens the step as the latch starts to regenerate. That deck ran all 410 cycles at fast_hot with a density error of 0.0025 for 3575 s of CPU time, 14 % more than typ took before, and the modulator bench now sets trtol=1.
+
+Whole circuit stopped in the falling edge of rst (slow_cold, +0.45 of full scale)
+   The run stopped with "timestep too small" at 40.042 us, 3 ns into the 5 ns falling edge of rst that starts at 40.039 us (the failure time had been read as 40.004 us). No short-step window covered that edge, so steps of about 1 ns crossed the switching of rstb, rsti and the rstc latch and Newton diverged, which happened at this corner and input by chance of the state. Every bench now places a pacer window after the release of rst as well as after each clock edge, and the same case runs to the end.
+
+Whole circuit took 3,865 to 4,312 Newton iterations a cycle
+   The clock's corners 0.25 ns apart for 25 ns after each edge set 200 breakpoints a cycle, and ngspice restarts its step at a tenth of the gap after each one, which gave about 1,000 of the 1,385 time points of a cycle at typ, while ``.tran 10n`` capped the step everywhere else. The clock is now a plain pulse source and separate pacers hold the step short (benches/pacer.spice). Attempts, each on the first-cut or the rebuilt clkgen over 3 to 410 cycles:
+
+   1. Breakpoints 0.5 ns apart for 15 ns after each edge: 1,387 iterations a cycle at typ, but the run stopped at slow_cold 15.8 ns after a clock edge, where the rebuilt clkgen still switches (its latency is 16.8 ns there).
+   2. A pacer whose sine on a capacitor limits the step by truncation error, which costs about two time points where a breakpoint costs five, for 25 ns after each edge: typ ran 410 cycles (1,854 iterations a cycle, 1,287 s), but slow_cold, slow_hot and fast_hot stopped 7 to 18 ns after a rising edge, each time as the StrongARM latch regenerated, whose time constant is tens of picoseconds.
+   3. A second pacer that runs a faster sine from the rise of the latch's clock until its outputs are 80 % of the supply apart: every corner ran past the old failures (fast_hot 100 cycles, slow_hot 30), at 1,900 to 2,200 iterations a cycle. This is the bench's step control.
+   4. The fixed windows replaced by a pacer that follows clkgen, from clk leaving a rail until the last complement of the new phase arrives. With the default truncation-error factor of 7 and steps scaled to match it took 1,077 to 1,950 iterations a cycle, but the 410-cycle runs at typ and slow_cold stopped 128 to 137 ns into phase 2, where the integrators slew, and a run without a pacer through the supply ramp stopped at 4.7 us at slow_cold. With trtol=1 the runs at typ, slow_hot and fast_hot stopped 7 to 11 ns after a rising edge, where the comparator's SR latch flips after both pacers had closed.
+
+   A looser reltol of 1e-3 halved the iterations at typ but stopped at slow_cold and moved the fast_hot power from 45.2 to 55.0 uW, and 3e-4 stopped at fast_hot, so reltol stays at 1e-4. KLU gave no gain, because 89 % of the time is the evaluation of the PSP devices (1.3 ms an iteration for the 333 transistors).
+
+booster_n phase margin of 44 deg (fast_hot)
+   Once the estimated wire loads came off the schematic, the booster_n loops crossed at 17.7 MHz with 44.3 deg, because the folding node and the booster's own mirror set poles close to that crossover. A 40 fF load gave 60.8 deg at 11.3 MHz, and a shorter booster mirror (L = 2 um) gave 50.6 deg but cost 1.9 dB of gain. A gate capacitor of 1.2 x 1.2 um on each booster_n output holds the crossover at 12 to 14 MHz, about 3.5 times the integrator's, with 53.7 to 54.9 deg.
+
+ota1 gain read low at the negative end of the swing
+   The first level of the gain staircase started 5 us after rst fell, while the switched-capacitor CMFB was still moving the output common mode (0.513 V against 0.534 V at the later levels). The lowest step therefore read 83.7 dB at fast_hot where the settled gain is 85.1 dB. Wider and longer booster_p pairs (0.3/0.26 um) and a longer booster_p load (L = 2 um) did not move it (83.50 and 83.67 dB), which pointed at the bench. The staircase now starts 55 us after rst falls, and every level is checked for drift of the input error.
+
+Offset bench
+------------
+
+Offset bench too slow as first planned
+   Reading every trim code by its drift needed about 30 clocked cycles at about 5 s each. The codes are now read in a held phase 2, one microsecond each, and one clocked cycle at 11111 scales the held readings to the loop.
+
+Held readings 1.8 % below the drift
+   The parasitic capacitance on the right plate of Cs1 adds to the charge of the offset but not to that of the DAC, so the held readings ran low. The calibration cycle at 11111 removes it (scale 1.016 to 1.026).
+
+Trim bits do not add
+   The sum of the single-bit steps missed the measured code by 1.3 mV at 01111 and 11111, so the bench measures all 32 codes instead of five bits.
+
+Decision memory in the drift reading
+   A repeated decision moves int1 about 12 uV less than an alternating one, which showed as a false 0.057 mV shift between the readings with the pins at zero and at full scale. The decisions alternate in every cycle used.
+
+Trim step 30 % above plan
+   The first offset runs measured steps of 2.06 mV at typ and 2.43 mV at fast_hot against 1.65 and 1.88 mV planned, a range of about 32 mV. The trim DAC's diode went from 17 to 20 unit fingers, which scales every step by 0.85.
 
 Benches
 -------

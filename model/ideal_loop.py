@@ -22,3 +22,21 @@ def bits(x, cycles, first_bit=0):
 
 def density(x, cycles, first_bit=0):
     return sum(bits(x, cycles, first_bit)) / cycles
+
+
+class Loop:
+    """The same loop with its state kept between runs, and an offset added at its input."""
+
+    def __init__(self, offset=0.0, first_bit=0):
+        self.offset = offset
+        self.first_bit = first_bit
+        self.s1 = self.s2 = 0.0
+
+    def run(self, x, cycles):
+        out = []
+        for _ in range(cycles):
+            bit = self.first_bit if self.s2 == 0 else int(self.s2 > 0)
+            v = 1.0 if bit else -1.0
+            self.s1, self.s2 = self.s1 + A1 * (x + self.offset - v), self.s2 + A2 * self.s1 - B2 * v
+            out.append(bit)
+        return out

@@ -4,11 +4,17 @@
 + p1 p1b p1e p2 p2b p2e p1i p1ib dp dpb dn dnb dps dpsb dns dnsb rsti rstb vgp vgn
 
 * gain-boosted ota, inverting input on the positive sampling side
-xota vdd vss vgn_ota vgp_ota outp outn ibias foldp foldn p1 p1b p2 p2b refp refn ota1
+xota vdd vss vgn_ota vgp_ota outp outn ibias foldp foldn p1 p1b p2 p2b refp refn
++ gnp gnp_b gnn gnn_b gpp gpp_b gpn gpn_b ctrl ctrl_b ota1
 
 * loop-break probes for the stability bench, 0 V in normal operation
 vprobep vgp vgp_ota 0
 vproben vgn vgn_ota 0
+vprobe_bn1 gnp_b gnp 0
+vprobe_bn2 gnn_b gnn 0
+vprobe_bp1 gpp_b gpp 0
+vprobe_bp2 gpn_b gpn 0
+vprobe_cm ctrl_b ctrl 0
 
 * sampling capacitor halves, 0.75 pF each (22.31 um square)
 xcpa vgp_s lpa cap_cmim w=22.31u l=22.31u

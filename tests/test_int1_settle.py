@@ -3,65 +3,44 @@ from pathlib import Path
 
 import pytest
 
-from benches import int1_settle_clock as schedule
-from benches.clock import EDGE, PERIOD, SPACING, WINDOW
-
 DECK = Path(__file__).resolve().parent.parent / "benches" / "int1_settle.sp"
 
 
-def joined(text):
-    return re.sub(r"\n\+ ?", " ", text)
+def parameters():
+    line = re.search(r"(?m)^\.param (.*)$", DECK.read_text())[1]
+    return dict(word.split("=", 1) for word in line.split())
 
 
-def crossings(points, rising):
-    """Mid-level crossings of the fast edges; the reset ramp that follows the supply is no edge."""
-    found = []
-    for (left_time, left), (right_time, right) in zip(points, points[1:]):
-        if right_time - left_time > EDGE:
-            continue
-        if (left < 0.5 <= right) if rising else (left >= 0.5 > right):
-            found.append(left_time + (0.5 - left) / (right - left) * (right_time - left_time))
-    return found
+def periods(expression):
+    match = re.fullmatch(r"\{([\d.]+)\*period\}", expression)
+    assert match, expression
+    return float(match[1])
 
 
-def test_deck_holds_the_typed_sources():
-    deck = joined(DECK.read_text())
-    for line in schedule.lines():
-        assert joined(line) in deck
+def clock_pulse():
+    words = re.search(r"(?m)^vclk clk_source 0 pulse\((.*)\)$", DECK.read_text())[1].split()
+    return periods(words[2]), int(words[7])
 
 
-def test_deck_stops_the_run_after_the_held_edge():
-    match = re.search(r"let stop = ([\d.]+)\*period \+ hold", DECK.read_text())
-    assert match
-    assert float(match[1]) * PERIOD == pytest.approx(schedule.held_phase_start())
+def test_clock_ends_low_where_the_run_holds_phase_2():
+    first, count = clock_pulse()
+    held = first + count - 0.5
+    stop = re.search(r"let stop = ([\d.]+)\*period \+ hold", DECK.read_text())
+    assert stop and float(stop[1]) == pytest.approx(held)
 
 
-def test_clock_has_eight_cycles_and_ends_low():
-    points = schedule.clock_points()
-    times = [time for time, _ in points]
-    assert times == sorted(times)
-    assert len(set(times)) == len(times)
-    rises = crossings(points, True)
-    falls = crossings(points, False)
-    assert len(rises) == len(falls) == schedule.LAST_CYCLE - schedule.FIRST_CYCLE + 1
-    assert rises[0] == pytest.approx(schedule.FIRST_CYCLE * PERIOD + EDGE / 2)
-    assert falls[-1] == pytest.approx(schedule.held_phase_start() + EDGE / 2)
-    assert points[-1][1] == 0.0
+def test_reset_falls_in_phase_2_and_the_decision_flips_in_phase_1_of_the_last_cycle():
+    first, count = clock_pulse()
+    release = periods(parameters()["release"])
+    flip = periods(parameters()["flip"])
+    assert 0.5 < release % 1 < 1
+    assert 0 < flip % 1 < 0.5
+    assert int(flip) == first + count - 1
 
 
-def test_every_edge_keeps_short_steps():
-    for points in (schedule.clock_points(), schedule.reset_points(), schedule.decision_points()):
-        for edge in crossings(points, True) + crossings(points, False):
-            start = edge - EDGE / 2
-            inside = [time for time, _ in points if start < time <= start + WINDOW + 1e-12]
-            assert len(inside) == round(WINDOW / SPACING)
-            assert max(b - a for a, b in zip(inside, inside[1:])) <= SPACING * 1.01
-
-
-def test_reset_falls_in_phase_2_and_decision_flips_in_phase_1():
-    release = crossings(schedule.reset_points(), False)
-    flip = crossings(schedule.decision_points(), True)
-    assert len(release) == len(flip) == 1
-    assert 0.5 < (release[0] / PERIOD) % 1 < 1
-    assert 0 < (flip[0] / PERIOD) % 1 < 0.5
-    assert int(flip[0] / PERIOD) == schedule.LAST_CYCLE
+def test_every_edge_is_paced():
+    text = DECK.read_text()
+    assert re.search(r"(?m)^xpace_clock pacer_clock delay=\{3\*period\}$", text)
+    assert clock_pulse()[0] == 3
+    for name in ("release", "flip"):
+        assert re.search(rf"(?m)^x\w+ pacer_edge at=\{{{name}\}}$", text), name

@@ -1,0 +1,60 @@
+import pytest
+
+from benches import modulator
+from benches.bitstream import WaveformError
+from model import ideal_loop
+
+PERIOD = modulator.PERIOD
+COLUMNS = ["v(bs)", "v(vdd)", "i(vvdd)", "v(refp)", "i(vrefp)", "v(refn)", "i(vrefn)",
+           "v(xdut.vg1p)", "v(xdut.vg1n)", "v(xdut.vg2p)", "v(xdut.vg2n)"]
+
+
+def write_run(path, bits, supply_current=-25e-6, stop=None):
+    """A run as the deck writes it: reset cycles, then one bit a cycle, to the deck's own stop time."""
+    vdd = 1.2
+    stop = stop or (modulator.RESET_CYCLES + len(bits)) * PERIOD + modulator.TAIL
+    rows, level = [], 0.0
+
+    def row(time):
+        rows.append([time, level, vdd, supply_current, 0.8, -1e-6, 0.3, 1e-6, 0.31, 0.29, 0.30, 0.30])
+
+    row(0.0)
+    for cycle, bit in enumerate(bits):
+        start = (modulator.RESET_CYCLES + cycle) * PERIOD
+        row(start + 20e-9)
+        level = vdd * bit
+        row(start + 21e-9)
+    row(stop)
+    text = " ".join(["time"] + COLUMNS) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in values)
+                                                         for values in rows) + "\n"
+    path.write_text(text)
+    return path
+
+
+def test_any_cycle_count_reads_to_the_end(tmp_path):
+    for cycles in (1, 3, 7, 20):
+        bits = ideal_loop.bits(0.3, cycles)
+        values = modulator.figures(write_run(tmp_path / "waves.txt", bits), 1.2, cycles, 0.3)
+        assert values["density"] == pytest.approx(sum(bits) / cycles)
+        assert values["density_error"] == pytest.approx(0.0)
+
+
+def test_power_from_the_supply_and_the_references(tmp_path):
+    bits = ideal_loop.bits(0.3, 5)
+    values = modulator.figures(write_run(tmp_path / "waves.txt", bits), 1.2, 5, 0.3)
+    assert values["power_uw"] == pytest.approx(1.2 * 25 + 0.8 * 1 - 0.3 * 1)
+
+
+def test_density_error_against_the_ideal_loop(tmp_path):
+    bits = ideal_loop.bits(0.3, 20)
+    bits[5] ^= 1
+    values = modulator.figures(write_run(tmp_path / "waves.txt", bits), 1.2, 20, 0.3)
+    assert values["density_error"] == pytest.approx(0.05)
+    assert values["vg1_cm_v"] == pytest.approx(0.30)
+
+
+def test_a_run_that_ends_early_fails(tmp_path):
+    bits = ideal_loop.bits(0.3, 10)
+    path = write_run(tmp_path / "waves.txt", bits, stop=(modulator.RESET_CYCLES + 9.5) * PERIOD)
+    with pytest.raises(WaveformError):
+        modulator.figures(path, 1.2, 10, 0.3)
