@@ -15,9 +15,15 @@ JOBS ?= 8
 all: netlists
 	signoff sim signoff/modulator.toml modulator --corner typ --out build/main
 
+# the configurations run side by side; each one's report is printed whole once all have ended
 test: netlists
 	python3 -m pytest -q tests
-	set -e; for config in $(CONFIGS); do signoff run $$config -j $(JOBS); done
+	python3 tools/kit_rules.py build/layout/ota1.gds
+	@mkdir -p build/logs
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; exit $$status
 
 netlists: $(NETLISTS)
 

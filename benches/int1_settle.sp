@@ -28,8 +28,9 @@ rrst rst_source rst 1k
 vdecision decision_source 0 pwl(0 0 {flip} 0 {flip+5n} {vdd})
 rdecision decision_source decision 1k
 
-* short steps after every edge
+* short steps through the supply ramp and after every edge
 .include pacer.spice
+xpace_ramp pacer_edge at=1n window=10u cycle=0.2u
 xpace_clock pacer_clock delay={3*period}
 xpace_release pacer_edge at={release}
 xpace_flip pacer_edge at={flip}

@@ -21,7 +21,7 @@ CLOCK_START = 3
 TAIL = 20e-9
 STEP = 50e-9
 TRTOL = 1
-RAMP_CYCLE = 0
+RAMP_CYCLE = 0.2e-6
 CLOCK_WINDOW = 25e-9
 CYCLE = 8e-9
 LATCH_CYCLE = 3e-9
@@ -35,10 +35,10 @@ DECK = """* whole modulator, {cycles} cycles after reset
 .include "{root}/spice/modulator.spice"
 .include "{root}/benches/pacer.spice"
 
-* a tight truncation-error bound keeps Newton converging where the integrators slew early in phase 2,
-* and the pacers below hold the step near 0.2 ns from 2 ns ahead of each clock edge for 25 ns, which
-* covers clkgen (7 to 17 ns), the comparator and its latch at every corner, and near 0.08 ns while the
-* comparator regenerates
+* a tight truncation-error bound keeps Newton converging where the integrators slew early in phase 2;
+* the pacers below hold the step near 5 ns while the logic powers up in the supply ramp, near 0.2 ns
+* from 2 ns ahead of each clock edge for 25 ns, which covers clkgen (7 to 17 ns), the comparator and its
+* latch at every corner, and near 0.08 ns while the comparator regenerates
 .option trtol={trtol} {options}
 
 * supply, references and input ramp together, since a pin above the supply forward-biases the switch wells

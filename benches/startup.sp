@@ -40,8 +40,9 @@ rtrim0 trim0 0 1k
 rshort short 0 1k
 cbs bs 0 10f
 
-* short steps after every edge
+* short steps through the supply ramp and after every edge
 .include pacer.spice
+xpace_ramp pacer_edge at=1n window=10u cycle=0.2u
 xpace_clock pacer_clock delay={3*period}
 xpace_release pacer_edge at={release}
 xpace_latch xdut.xcmp.clke xdut.xcmp.op xdut.xcmp.on pacer_latch

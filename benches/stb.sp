@@ -27,9 +27,10 @@ rinp inp_source inp 1k
 vinn inn_source 0 dc 0.55 pwl(0 0 10u 0.55)
 rinn inn_source inn 1k
 
-* running clock from the third period, with short steps after every edge
+* running clock from the third period, with short steps through the supply ramp and after every edge
 vclk clk_run 0 pulse(0 {vdd} {clock_start} 5n 5n {period/2-5n} {period})
 .include pacer.spice
+xpace_ramp pacer_edge at=1n window=10u cycle=0.2u
 xpace_clock pacer_clock delay={clock_start}
 xpace_release pacer_edge at={release}
 xpace_latch xdut.xcmp.clke xdut.xcmp.op xdut.xcmp.on pacer_latch

@@ -17,7 +17,7 @@ CROSSING_BENCHES = ["ota1_gain", "stb", "int1_settle", "startup", "clkgen"]
 
 
 def simulate(config, benches, corner, folder, defines=()):
-    command = ["signoff", "sim", config, *benches, "--corner", corner, "--out", str(folder)]
+    command = ["signoff", "sim", config, *benches, "--corner", corner, "-j", "1", "--out", str(folder)]
     for define in defines:
         command += ["-D", define]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
