@@ -21,6 +21,7 @@ CLOCK_START = 3
 TAIL = 20e-9
 STEP = 50e-9
 TRTOL = 1
+NEWTON_LIMIT = 4
 RAMP_CYCLE = 0.2e-6
 CLOCK_WINDOW = 25e-9
 CYCLE = 8e-9
@@ -39,7 +40,9 @@ DECK = """* whole modulator, {cycles} cycles after reset
 * the pacers below hold the step near 5 ns while the logic powers up in the supply ramp, near 0.2 ns
 * from 2 ns ahead of each clock edge for 25 ns, which covers clkgen (7 to 17 ns), the comparator and its
 * latch at every corner, and near 0.08 ns while the comparator regenerates
-.option trtol={trtol} {options}
+* a time point gives up after 4 Newton iterations instead of 10: the kit's MOS model has no limiting, a
+* retry starts from the last iterate, and a short retry from a mildly wrong guess still converges
+.option trtol={trtol} itl4={newton_limit} {options}
 
 * supply, references and input ramp together, since a pin above the supply forward-biases the switch wells
 vvdd vdd_source 0 pwl(0 0 10u {vdd})
@@ -100,7 +103,7 @@ def write_deck(folder, header, netlist, vdd, cycles, pins, short, steps):
                        short="vdd" if short else "0",
                        clock=clock.pulse(CLOCK_START * PERIOD, f"{vdd:g}"), clock_start=f"{CLOCK_START * PERIOD:.9e}",
                        release=f"{release:.9e}", release_end=f"{release + 5e-9:.9e}",
-                       step=f"{steps.step:g}", trtol=f"{steps.trtol:g}", window=f"{steps.window:g}",
+                       step=f"{steps.step:g}", trtol=f"{steps.trtol:g}", newton_limit=steps.newton_limit, window=f"{steps.window:g}",
                        cycle=f"{steps.cycle:g}", ramp_pacer=(f"xpace_ramp pacer_edge at=1n window=10u cycle={steps.ramp_cycle:g}"
                                    if steps.ramp_cycle else "* no pacer through the supply ramp"), latch_cycle=f"{steps.latch_cycle:g}",
                        options=" ".join(steps.option), stop=f"{(RESET_CYCLES + cycles) * PERIOD + TAIL:.9e}")
@@ -152,6 +155,7 @@ def main():
     parser.add_argument("--latch-cycle", type=float, default=LATCH_CYCLE, help="period of the latch pacer's sine, s")
     parser.add_argument("--ramp-cycle", type=float, default=RAMP_CYCLE, help="period of a pacer through the supply ramp, s")
     parser.add_argument("--trtol", type=float, default=TRTOL, help="truncation-error factor")
+    parser.add_argument("--newton-limit", type=int, default=NEWTON_LIMIT, help="Newton iterations before a step is cut")
     parser.add_argument("--option", action="append", default=[], help="another simulator option, name=value")
     arguments = parser.parse_args()
     loop_input = 0.0 if arguments.short else arguments.pins

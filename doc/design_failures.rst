@@ -106,6 +106,24 @@ booster_n phase margin of 44 deg (fast_hot)
 ota1 gain read low at the negative end of the swing
    The first level of the gain staircase started 5 us after rst fell, while the switched-capacitor CMFB was still moving the output common mode (0.513 V against 0.534 V at the later levels). The lowest step therefore read 83.7 dB at fast_hot where the settled gain is 85.1 dB. Wider and longer booster_p pairs (0.3/0.26 um) and a longer booster_p load (L = 2 um) did not move it (83.50 and 83.67 dB), which pointed at the bench. The staircase now starts 55 us after rst falls, and every level is checked for drift of the input error.
 
+ota1 layout
+-----------
+
+Metal too close at the generator's gate vias
+   With vias on gate, source and drain, the kit's MOS generator put Metal2 about 0.15 um apart, and Metal1 and Via1 too close on 0.15 um devices. Devices are generated without gate vias, each gate drops 0.6 um on Metal1 to its own via, and narrow devices get extra Metal1 for the minimum area.
+
+Bent rppd with a broken contact
+   The generator's bent rppd draws a broken last contact, which failed five DRC rules. R1 and R2 are each built from 14 straight 27.5 um segments in series, joined on Metal2, and LVS merges the series resistors.
+
+rppd without EXTBlock
+   Magic writes rppd without EXTBlock, so LVS saw no resistor. layout/extblock.py adds the layer over each resistor's pSD after Magic writes the GDS.
+
+Devices silently missing
+   Magic refuses a second copy of a cell at the same place, so devices of identical sizes placed at one spot vanished, and measuring a cell by loading it lost the edit cell. Each new device is parked at its own spot and measured in place.
+
+Unequal wire loads on the folding nodes
+   Riser columns at the block edges gave foldp 98 fF against foldn 61 fF, with 12.7 fF between them. Risers now sit in the free column nearest their pins, n-side nets try the mirror of their partner first, and partner tracks never run side by side, which gives 54 and 62 fF with no direct coupling.
+
 Offset bench
 ------------
 
@@ -122,13 +140,16 @@ Decision memory in the drift reading
    A repeated decision moves int1 about 12 uV less than an alternating one, which showed as a false 0.057 mV shift between the readings with the pins at zero and at full scale. The decisions alternate in every cycle used.
 
 Trim step 30 % above plan
-   The first offset runs measured steps of 2.06 mV at typ and 2.43 mV at fast_hot against 1.65 and 1.88 mV planned, a range of about 32 mV. The trim DAC's diode went from 17 to 20 unit fingers, which scales every step by 0.85.
+   The first offset runs measured steps of 2.06 mV at typ and 2.43 mV at fast_hot against 1.65 and 1.88 mV planned, a range of about 32 mV. The trim DAC's diode went from 17 to 19 unit fingers, which scales every step by 0.89 and leaves a range above 23 mV at slow_cold with mismatch (20 fingers gave 1.46 to 1.61 mV steps there but a range down to 22.8 mV).
 
 Benches
 -------
 
 ota1_gain offset of the wrong sign (typ)
    A hand-made stand-in for the trim DAC sent 16 units to foldp where the integrator sends them to foldn, which flipped the sign of the offset (-1.0 mV became +0.96 mV). The bench now instantiates the trimdac cell at code 10000, wired as in int1.
+
+Start-up fault not caught
+   A first circuit fault wired the bias start-up pull-down to the NMOS diode instead of the PMOS gate. The startup bench still met its row at typ (11.9 us), because the supply ramp itself starts the beta multiplier in simulation. The planted circuit fault is a copied delay capacitor in clkgen instead, which the clkgen bench catches (gap 0.22 ns against 2 ns at fast_hot).
 
 int1_settle deck could not have run
    The deck read ``.meas`` results inside its control block, where ngspice does not provide them, and ``.tran`` with a control ``run`` made ngspice run the transient twice. The analysis and every measurement now run inside the control block, and a failed measurement voids the run.

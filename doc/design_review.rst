@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation. A second pass over the plan and the specification added cases S1 to S3. Each finding is listed with the fix taken in the design and the run that covers it.
+The plan was reviewed before design work by reading and hand calculation. A second pass over the plan and the specification added cases S1 to S3. A review of the first whole-circuit landing added L1 to L6, and a review of the plan for corners, mismatch, layout, model and logic added P1 to P3. Each finding is listed with the fix taken in the design and the run or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -61,9 +61,54 @@ The plan was reviewed before design work by reading and hand calculation. A seco
      - moderate
      - Settling judged only on the schematic can pass while layout capacitance on the booster and folding nodes lengthens the doublet tail past 1.5 us.
      - int1_settle moves into the analog configuration with the extracted ota1 once it is drawn.
-     - not built yet (the ota1 layout is pending)
+     - int1_settle and stb in signoff/modulator.toml, which simulate the extracted ota1 at every corner
    * - S3
      - moderate
      - A phase margin taken in phase 2 alone misses phase 1, where Ca2 and Cb2 leave the second virtual ground and the feedback factor rises.
      - Every pm figure is the lower of the phase 1 and phase 2 results, each with that phase's switches, capacitors and load.
      - stb bench
+   * - L1
+     - serious
+     - The whole circuit at slow_cold with +0.45 of full scale stopped with "timestep too small" 3 ns into the falling edge of rst (40.042 us), and the bench failed for a run of 3 cycles because its last window ended a rounding error past the run.
+     - No short-step window covered the rst edge. Every bench now paces the release of rst and the supply ramp as well as each clock edge, and the modulator bench runs 20 ns past its last window.
+     - ``make dc_sweep`` (doc/dc_sweep.rst), five DC inputs from -0.45 to +0.45 of full scale at every corner; tests/test_modulator.py for 1 to 20 cycles
+   * - L2
+     - serious
+     - clkgen held 194 of 453 transistors and the clock's typed corners forced about 1,000 time points a cycle, so one corner took 52 to 88 minutes of CPU.
+     - clkgen has 72 transistors. The clock is a pulse source, and pacers on nodes of their own (benches/pacer.spice) hold the step short where the logic and the comparator switch. The CPU target of 15 minutes a corner is not met (see the README and doc/design_failures.rst).
+     - modulator bench, cpu_s and iterations_per_cycle at every corner, in the README
+   * - L3
+     - moderate
+     - pm_boost_n1 and pm_boost_n2 were 46.2 to 48.2 deg against 45, and 44.3 deg at fast_hot once the estimated wire loads came off.
+     - A 1.2 x 1.2 um gate capacitor on each booster_n output gives 53.7 to 54.9 deg on the schematic at every corner.
+     - stb at every corner, on the extracted ota1
+   * - L4
+     - moderate
+     - ota1_gain read 83.6 dB at fast_hot, and its operating point converged only through ngspice's transient fallback.
+     - The lowest step was taken while the CMFB still moved the output common mode. The staircase now starts 55 us after rst falls and every level is checked for drift, which reads 85.1 dB on the same circuit. Larger booster_p pairs and loads did not move the gain (doc/design_failures.rst).
+     - ota1_gain in both configurations, on the extracted ota1
+   * - L5
+     - low
+     - stb.sp, int1_settle.sp and startup.sp carried hundreds of lines of typed PWL points, and two formatters and two waveform integrals did the same work.
+     - The decks use a pulse clock and the pacer subcircuits, int1_settle_clock.py is gone, and benches/bitstream.py holds the one waveform integral.
+     - tests/test_clock.py, tests/test_int1_settle.py, tests/test_settling.py
+   * - L6
+     - low
+     - tools/schematics/ typed the non-regular cells through a small writing library.
+     - The committed sheets are the sources. cells/trimdac.py stays beside its output for the regular DAC array.
+     - tests/test_schematics.py; the Makefile builds every netlist from the sheets
+   * - P1
+     - serious
+     - The CI budget of 240 CPU-minutes could not hold the modulator bench at 25 minutes a corner and the offset bench at 2 minutes a sample.
+     - The offset bench reads all 32 trim codes in a held phase 2 and takes about 30 s a sample. The configurations run side by side.
+     - the README's CPU table from the last clean-clone CI run
+   * - P2
+     - serious
+     - A smaller clkgen alone does not cut the time points that the forced steps set.
+     - Pacers whose sine limits the step by truncation error replace the breakpoints, at about two time points where a corner cost five.
+     - modulator bench, iterations_per_cycle at every corner
+   * - P3
+     - moderate
+     - A model fault aimed at the agreement row would rerun the whole circuit four times.
+     - The circuit fault planted now (tests/faults/clkgen_copied_capacitor.patch) is aimed at the clkgen bench, and the model fault will be aimed at the sndr row.
+     - signoff/modulator.toml [[fault]] entries
