@@ -4,13 +4,12 @@ import argparse
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import clock  # noqa: E402
+from benches import clock, ngspice  # noqa: E402
 from benches.bitstream import Integral, WaveformError, read_wrdata, sample_bits  # noqa: E402
 from model import ideal_loop  # noqa: E402
 
@@ -164,15 +163,12 @@ def main():
     deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, arguments.cycles,
                       arguments.pins, arguments.short, arguments)
 
-    log = folder / "modulator.log"
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    iterations = re.search(r"Transient iterations = (\d+)", text)
-    if done.returncode or not iterations or re.search(r"(?m)^(Error|.*[Tt]imestep too small)", text):
-        print(f"ngspice failed (exit {done.returncode}), see {log}", file=sys.stderr)
+    try:
+        iterations = ngspice.run(deck, folder / "modulator.log")
+    except ngspice.SimulationError as error:
+        print(error, file=sys.stderr)
         return 1
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     try:
         values = figures(folder / "waves.txt", vdd, arguments.cycles, loop_input)
@@ -180,7 +176,7 @@ def main():
         print(f"modulator: {error}", file=sys.stderr)
         return 1
     values["cpu_s"] = cpu.ru_utime + cpu.ru_stime
-    values["iterations_per_cycle"] = int(iterations[1]) / (RESET_CYCLES + arguments.cycles)
+    values["iterations_per_cycle"] = iterations / (RESET_CYCLES + arguments.cycles)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0

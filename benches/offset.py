@@ -1,9 +1,7 @@
 """First integrator offset and trim steps on transistors, then the power-up search on the loop model."""
 
 import os
-import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,7 +9,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import clock  # noqa: E402
+from benches import clock, ngspice  # noqa: E402
 from benches.bitstream import WaveformError, level_at, read_wrdata  # noqa: E402
 from model import trim_search  # noqa: E402
 
@@ -306,15 +304,12 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
 
-    log = folder / "offset.log"
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    iterations = re.search(r"Transient iterations = (\d+)", text)
-    if done.returncode or not iterations or re.search(r"(?m)^(Error|.*[Tt]imestep too small)", text):
-        print(f"ngspice failed (exit {done.returncode}), see {log}", file=sys.stderr)
+    try:
+        iterations = ngspice.run(deck, folder / "offset.log")
+    except ngspice.SimulationError as error:
+        print(error, file=sys.stderr)
         return 1
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         values = figures(*read(folder / "offset_waves.txt"))
     except WaveformError as error:
@@ -322,7 +317,7 @@ def main():
         return 1
     own = resource.getrusage(resource.RUSAGE_SELF)
     values["cpu_s"] = cpu.ru_utime + cpu.ru_stime + own.ru_utime + own.ru_stime
-    values["iterations"] = int(iterations[1])
+    values["iterations"] = iterations
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -38,34 +38,46 @@ def figures(log):
     return found
 
 
+def dc_folder(corner, pins):
+    return ROOT / "build" / "dc_sweep" / f"{corner}_{pins:+.2f}"
+
+
+def dc_command(corner, pins):
+    return ["signoff", "sim", "signoff/modulator.toml", "modulator", "--corner", corner, "-j", "1",
+            "--out", str(dc_folder(corner, pins).relative_to(ROOT)), "-D", f"pins={pins}"]
+
+
 def dc_case(case):
     corner, pins = case
-    folder = ROOT / "build" / "dc_sweep" / f"{corner}_{pins:+.2f}"
-    command, status, output = simulate("signoff/modulator.toml", ["modulator"], corner, folder, [f"pins={pins}"])
-    values = figures(folder / "spec" / "modulator" / corner / "command.log")
-    return corner, pins, command, status, output, values
+    subprocess.run(dc_command(corner, pins), cwd=ROOT, capture_output=True, text=True)
 
 
-def dc_record(results):
+def dc_record(cases):
+    """The record of every case, from what each run left in its own folder."""
     lines = ["DC sweep of the whole circuit", "=============================", "",
              "The modulator bench runs the whole circuit on transistors for 400 cycles after reset at each DC input and "
-             "corner, against the ideal loop over the same cycles. Made by ``make dc_sweep`` (tools/sweep.py), one "
-             "``signoff sim signoff/modulator.toml modulator --corner CORNER -D pins=INPUT`` run a case, on the "
-             "schematic netlists and any drawn block's extraction that signoff/modulator.toml names.", "",
+             "corner, against the ideal loop over the same cycles, with the extracted ota1 and every other block "
+             "on its schematic. Made by ``make dc_sweep`` (tools/sweep.py), one run a case with the command "
+             "``signoff sim signoff/modulator.toml modulator --corner CORNER -D pins=INPUT``. A run that stopped "
+             "gives the last line its bench printed.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - corner", "     - input (of full scale)", "     - density", "     - ideal", "     - error",
              "     - power (uW)", "     - CPU (s)", "     - iterations a cycle", "     - result"]
-    for corner, pins, command, status, output, values in results:
-        wanted = ["density", "ideal_density", "density_error", "power_uw", "cpu_s", "iterations_per_cycle"]
-        complete = status == 0 and all(name in values for name in wanted)
-        if complete:
+    wanted = ["density", "ideal_density", "density_error", "power_uw", "cpu_s", "iterations_per_cycle"]
+    failed = 0
+    for corner, pins in cases:
+        log = dc_folder(corner, pins) / "spec" / "modulator" / corner / "command.log"
+        values = figures(log)
+        if all(name in values for name in wanted):
             verdict = "within 0.01" if values["density_error"] <= 0.01 else "error above 0.01"
         else:
-            tail = [line for line in output.splitlines() if line.strip()][-1:] or ["no output"]
+            failed += 1
+            text = log.read_text(errors="replace").splitlines() if log.exists() else []
+            tail = [line for line in text if line.strip()][-1:] or ["no run"]
             verdict = f"run failed: {tail[0][:160]}"
         cells = [f"{values[name]:.4g}" if name in values else "" for name in wanted]
         lines += [f"   * - {corner}", f"     - {pins:+.2f}"] + [f"     - {cell}" for cell in cells] + [f"     - {verdict}"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n", failed
 
 
 def crossing_case(corner):
@@ -92,17 +104,23 @@ def main():
     parser = argparse.ArgumentParser(description="run a sweep that CI does not run and record it under doc/")
     parser.add_argument("sweep", choices=["dc", "crossings"])
     parser.add_argument("--jobs", type=int, default=8)
+    parser.add_argument("--corners", nargs="+", default=CORNERS, help="dc: run these corners only")
+    parser.add_argument("--record", action="store_true", help="dc: write the record from the runs already made")
     arguments = parser.parse_args()
-    with ThreadPoolExecutor(arguments.jobs) as pool:
-        if arguments.sweep == "dc":
-            results = list(pool.map(dc_case, [(corner, pins) for corner in CORNERS for pins in INPUTS]))
-            (ROOT / "doc" / "dc_sweep.rst").write_text(dc_record(results))
-            failed = [result for result in results if result[3] != 0]
-        else:
+    if arguments.sweep == "dc":
+        if not arguments.record:
+            with ThreadPoolExecutor(arguments.jobs) as pool:
+                list(pool.map(dc_case, [(corner, pins) for corner in arguments.corners for pins in INPUTS]))
+        cases = [(corner, pins) for corner in CORNERS for pins in INPUTS]
+        text, failed = dc_record(cases)
+        (ROOT / "doc" / "dc_sweep.rst").write_text(text)
+        total = len(cases)
+    else:
+        with ThreadPoolExecutor(arguments.jobs) as pool:
             results = list(pool.map(crossing_case, CROSSINGS))
-            (ROOT / "doc" / "crossings.rst").write_text(crossing_record(results))
-            failed = [result for result in results if result[2] != 0]
-    print(f"{len(results) - len(failed)} passed, {len(failed)} failed")
+        (ROOT / "doc" / "crossings.rst").write_text(crossing_record(results))
+        failed, total = sum(result[2] != 0 for result in results), len(results)
+    print(f"{total - failed} passed, {failed} failed")
     return 1 if failed else 0
 
 
