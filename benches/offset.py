@@ -186,11 +186,9 @@ def write_deck(folder, header, netlist, vdd):
     release = cycle_start(-1) + CONTROL_DELAY
     rst = f"pwl(0 0 10u {vdd:.6g} {release:.9e} {vdd:.6g} {release + EDGE:.9e} 0)"
 
-    # the clock stops low after the last clocked cycle, which holds phase 2; ngspice's pulse takes the
-    # number of pulses after the period
+    # the clock stops low after the last clocked cycle, which holds phase 2
     pulses = 1 + len(CYCLES)
-    body = clock.pulse(CLOCK_START * PERIOD, f"{vdd:.6g}")
-    body = body[:-1] + f" {pulses})"
+    body = clock.pulse(CLOCK_START * PERIOD, f"{vdd:.6g}", count=pulses)
 
     # one pacer for each clock edge, since the repeating clock pacer would go on through the held phase;
     # the control edges switch a few gates each and run without one

@@ -60,3 +60,8 @@ def test_clock_pulse():
     assert float(rise) == float(fall) == clock.EDGE
     assert float(width) + float(rise) == pytest.approx(clock.PERIOD / 2)
     assert float(period) == pytest.approx(clock.PERIOD)
+
+
+def test_clock_pulse_stops_after_count():
+    words = re.match(r"pulse\((.*)\)", clock.pulse(0.0, count=8))[1].split()
+    assert len(words) == 8 and words[-1] == "8"
