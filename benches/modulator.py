@@ -20,8 +20,10 @@ CLOCK_START = 3
 TAIL = 20e-9
 STEP = 50e-9
 TRTOL = 1
-NEWTON_LIMIT = 4
-RAMP_CYCLE = 0.2e-6
+NEWTON_LIMIT = 10
+RISE_SPACING = 0.25e-9
+RAMP_SPACING = 5e-9
+RAMP_CYCLE = 0
 CLOCK_WINDOW = 25e-9
 CYCLE = 8e-9
 LATCH_CYCLE = 3e-9
@@ -36,11 +38,10 @@ DECK = """* whole modulator, {cycles} cycles after reset
 .include "{root}/benches/pacer.spice"
 
 * a tight truncation-error bound keeps Newton converging where the integrators slew early in phase 2;
-* the pacers below hold the step near 5 ns while the logic powers up in the supply ramp, near 0.2 ns
-* from 2 ns ahead of each clock edge for 25 ns, which covers clkgen (7 to 17 ns), the comparator and its
-* latch at every corner, and near 0.08 ns while the comparator regenerates
-* a time point gives up after 4 Newton iterations instead of 10: the kit's MOS model has no limiting, a
-* retry starts from the last iterate, and a short retry from a mildly wrong guess still converges
+* breakpoints 5 ns apart through the supply ramp and 0.25 ns apart for 25 ns after each rising clock
+* edge, where clkgen (7 to 17 ns), the comparator and its latch switch, restart the step at a tenth of the
+* gap, which the pacers on sines alone did not do safely over 400 cycles; the sine pacers hold the step
+* near 0.2 ns after each falling edge and near 0.08 ns while the comparator regenerates
 .option trtol={trtol} itl4={newton_limit} {options}
 
 * supply, references and input ramp together, since a pin above the supply forward-biases the switch wells
@@ -75,6 +76,7 @@ cbs bs 0 10f
 * short steps through the ramp, after every clock edge and after the release of rst
 {ramp_pacer}
 xpace_clock pacer_clock delay={clock_start} window={window} cycle={cycle}
+{corner_pacers}
 xpace_release pacer_edge at={release} window=25n cycle={cycle}
 xpace_latch xdut.xcore.xcmp.clke xdut.xcore.xcmp.op xdut.xcore.xcmp.on pacer_latch cycle={latch_cycle}
 
@@ -93,6 +95,17 @@ rusage traniter
 """
 
 
+def corner_pacers(steps):
+    """Breakpoints after every rising clock edge and through the supply ramp, written for this run."""
+    lines = []
+    if steps.rise_spacing:
+        lines.append(clock.corner_pacer("pace_rise", CLOCK_START * PERIOD - 2e-9, steps.window, steps.rise_spacing,
+                                        PERIOD))
+    if steps.ramp_spacing:
+        lines.append(clock.corner_pacer("pace_ramp", 1e-9, 10e-6, steps.ramp_spacing))
+    return "\n".join(lines) or "* no breakpoint pacers"
+
+
 def write_deck(folder, header, netlist, vdd, cycles, pins, short, steps):
     # rst falls in phase 1, after the comparator edge that it held, so the first decision is the latch's forced 0
     # and the comparator never fires on the exactly balanced second integrator that rst leaves behind
@@ -103,7 +116,7 @@ def write_deck(folder, header, netlist, vdd, cycles, pins, short, steps):
                        clock=clock.pulse(CLOCK_START * PERIOD, f"{vdd:g}"), clock_start=f"{CLOCK_START * PERIOD:.9e}",
                        release=f"{release:.9e}", release_end=f"{release + 5e-9:.9e}",
                        step=f"{steps.step:g}", trtol=f"{steps.trtol:g}", newton_limit=steps.newton_limit, window=f"{steps.window:g}",
-                       cycle=f"{steps.cycle:g}", ramp_pacer=(f"xpace_ramp pacer_edge at=1n window=10u cycle={steps.ramp_cycle:g}"
+                       cycle=f"{steps.cycle:g}", corner_pacers=corner_pacers(steps), ramp_pacer=(f"xpace_ramp pacer_edge at=1n window=10u cycle={steps.ramp_cycle:g}"
                                    if steps.ramp_cycle else "* no pacer through the supply ramp"), latch_cycle=f"{steps.latch_cycle:g}",
                        options=" ".join(steps.option), stop=f"{(RESET_CYCLES + cycles) * PERIOD + TAIL:.9e}")
     path = folder / "modulator.sp"
@@ -152,6 +165,8 @@ def main():
     parser.add_argument("--window", type=float, default=CLOCK_WINDOW, help="paced time after each clock edge, s")
     parser.add_argument("--cycle", type=float, default=CYCLE, help="period of the clock pacer's sine, s")
     parser.add_argument("--latch-cycle", type=float, default=LATCH_CYCLE, help="period of the latch pacer's sine, s")
+    parser.add_argument("--rise-spacing", type=float, default=RISE_SPACING, help="breakpoints after each rising edge, s")
+    parser.add_argument("--ramp-spacing", type=float, default=RAMP_SPACING, help="breakpoints through the supply ramp, s")
     parser.add_argument("--ramp-cycle", type=float, default=RAMP_CYCLE, help="period of a pacer through the supply ramp, s")
     parser.add_argument("--trtol", type=float, default=TRTOL, help="truncation-error factor")
     parser.add_argument("--newton-limit", type=int, default=NEWTON_LIMIT, help="Newton iterations before a step is cut")
