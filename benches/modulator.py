@@ -21,7 +21,7 @@ TAIL = 20e-9
 STEP = 50e-9
 TRTOL = 1
 NEWTON_LIMIT = 10
-RISE_SPACING = 0.25e-9
+EDGE_SPACING = 0.25e-9
 RAMP_SPACING = 5e-9
 RAMP_CYCLE = 0
 CLOCK_WINDOW = 25e-9
@@ -38,10 +38,10 @@ DECK = """* whole modulator, {cycles} cycles after reset
 .include "{root}/benches/pacer.spice"
 
 * a tight truncation-error bound keeps Newton converging where the integrators slew early in phase 2;
-* breakpoints 5 ns apart through the supply ramp and 0.25 ns apart for 25 ns after each rising clock
-* edge, where clkgen (7 to 17 ns), the comparator and its latch switch, restart the step at a tenth of the
-* gap, which the pacers on sines alone did not do safely over 400 cycles; the sine pacers hold the step
-* near 0.2 ns after each falling edge and near 0.08 ns while the comparator regenerates
+* breakpoints 5 ns apart through the supply ramp and 0.25 ns apart for 25 ns after each clock edge,
+* where clkgen (7 to 17 ns), the switches, the comparator and its latch switch, restart the step at a
+* tenth of the gap, which the pacers on sines alone did not do safely over 400 cycles; the latch pacer
+* adds steps near 0.08 ns while the comparator regenerates
 .option trtol={trtol} itl4={newton_limit} {options}
 
 * supply, references and input ramp together, since a pin above the supply forward-biases the switch wells
@@ -96,11 +96,13 @@ rusage traniter
 
 
 def corner_pacers(steps):
-    """Breakpoints after every rising clock edge and through the supply ramp, written for this run."""
+    """Breakpoints after every clock edge and through the supply ramp, written for this run."""
     lines = []
-    if steps.rise_spacing:
-        lines.append(clock.corner_pacer("pace_rise", CLOCK_START * PERIOD - 2e-9, steps.window, steps.rise_spacing,
+    if steps.edge_spacing:
+        lines.append(clock.corner_pacer("pace_rise", CLOCK_START * PERIOD - 2e-9, steps.window, steps.edge_spacing,
                                         PERIOD))
+        lines.append(clock.corner_pacer("pace_fall", (CLOCK_START + 0.5) * PERIOD - 2e-9, steps.window,
+                                        steps.edge_spacing, PERIOD))
     if steps.ramp_spacing:
         lines.append(clock.corner_pacer("pace_ramp", 1e-9, 10e-6, steps.ramp_spacing))
     return "\n".join(lines) or "* no breakpoint pacers"
@@ -165,7 +167,7 @@ def main():
     parser.add_argument("--window", type=float, default=CLOCK_WINDOW, help="paced time after each clock edge, s")
     parser.add_argument("--cycle", type=float, default=CYCLE, help="period of the clock pacer's sine, s")
     parser.add_argument("--latch-cycle", type=float, default=LATCH_CYCLE, help="period of the latch pacer's sine, s")
-    parser.add_argument("--rise-spacing", type=float, default=RISE_SPACING, help="breakpoints after each rising edge, s")
+    parser.add_argument("--edge-spacing", type=float, default=EDGE_SPACING, help="breakpoints after each clock edge, s")
     parser.add_argument("--ramp-spacing", type=float, default=RAMP_SPACING, help="breakpoints through the supply ramp, s")
     parser.add_argument("--ramp-cycle", type=float, default=RAMP_CYCLE, help="period of a pacer through the supply ramp, s")
     parser.add_argument("--trtol", type=float, default=TRTOL, help="truncation-error factor")

@@ -95,8 +95,11 @@ Whole circuit took 3,865 to 4,312 Newton iterations a cycle
 
    1. Breakpoints 0.5 ns apart for 15 ns after each edge: 1,387 iterations a cycle at typ, but the run stopped at slow_cold 15.8 ns after a clock edge, where the rebuilt clkgen still switches (its latency is 16.8 ns there).
    2. A pacer whose sine on a capacitor limits the step by truncation error, which costs about two time points where a breakpoint costs five, for 25 ns after each edge: typ ran 410 cycles (1,854 iterations a cycle, 1,287 s), but slow_cold, slow_hot and fast_hot stopped 7 to 18 ns after a rising edge, each time as the StrongARM latch regenerated, whose time constant is tens of picoseconds.
-   3. A second pacer that runs a faster sine from the rise of the latch's clock until its outputs are 80 % of the supply apart: every corner ran past the old failures (fast_hot 100 cycles, slow_hot 30), at 1,900 to 2,200 iterations a cycle. This is the bench's step control.
+   3. A second pacer that runs a faster sine from the rise of the latch's clock until its outputs are 80 % of the supply apart: slow_hot and fast_hot ran 410 cycles (2,134 and 2,319 iterations a cycle, 1,338 and 1,433 s), but typ stopped in cycle 344, 7.5 ns after a rising edge, and slow_cold in cycle 59, 15.8 ns after one.
    4. The fixed windows replaced by a pacer that follows clkgen, from clk leaving a rail until the last complement of the new phase arrives. With the default truncation-error factor of 7 and steps scaled to match it took 1,077 to 1,950 iterations a cycle, but the 410-cycle runs at typ and slow_cold stopped 128 to 137 ns into phase 2, where the integrators slew, and a run without a pacer through the supply ramp stopped at 4.7 us at slow_cold. With trtol=1 the runs at typ, slow_hot and fast_hot stopped 7 to 11 ns after a rising edge, where the comparator's SR latch flips after both pacers had closed.
+   5. Attempt 3 with a limit of four Newton iterations a time point instead of ten, so that a retry starts from a less diverged guess: slow_cold ran past cycle 59, but the clean-clone CI run stopped at fast_hot in cycle 288, 7.5 ns after a rising edge, and the iterations doubled to about 4,700 a cycle.
+   6. Breakpoints 0.25 ns apart for 25 ns after each rising edge and 5 ns apart through the supply ramp, with the sine pacers after the falling edges and in the latch (about 3,150 iterations a cycle at typ): the clean-clone CI run stopped at slow_hot 15 ns into the first phase 2 after rst, where the DAC switches and int1 takes its largest step.
+   7. Breakpoints 0.25 ns apart for 25 ns after both clock edges, as the first cut had, and 5 ns apart through the supply ramp, with the latch pacer. This is the bench's step control. It takes about 4,400 iterations a cycle at typ, so the bench misses its own targets of 2,000 iterations a cycle and 15 minutes of CPU a corner.
 
    A looser reltol of 1e-3 halved the iterations at typ but stopped at slow_cold and moved the fast_hot power from 45.2 to 55.0 uW, and 3e-4 stopped at fast_hot, so reltol stays at 1e-4. KLU gave no gain, because 89 % of the time is the evaluation of the PSP devices (1.3 ms an iteration for the 333 transistors).
 

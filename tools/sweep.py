@@ -73,8 +73,8 @@ def dc_record(cases):
         else:
             failed += 1
             text = log.read_text(errors="replace").splitlines() if log.exists() else []
-            tail = [line for line in text if line.strip()][-1:] or ["no run"]
-            verdict = f"run failed: {tail[0][:160]}"
+            tail = [line for line in text if line.strip()][-1:]
+            verdict = f"run failed: {tail[0][:160]}" if tail else "not run to the end"
         cells = [f"{values[name]:.4g}" if name in values else "" for name in wanted]
         lines += [f"   * - {corner}", f"     - {pins:+.2f}"] + [f"     - {cell}" for cell in cells] + [f"     - {verdict}"]
     return "\n".join(lines) + "\n", failed

@@ -19,7 +19,11 @@ FIGURES
 
 ## Simulation time
 
-SIMTIME
+Every transistor-level bench drives clk from a pulse source with 5 ns edges. The kit's MOS model is compiled Verilog-A without Newton limiting, so a time step of half a nanosecond or more across a logic edge can diverge, and ngspice then retries every shorter step from the diverged guess. Pacers on nodes of their own hold the step short where the logic switches (benches/pacer.spice): a sine on a capacitor limits the step through its truncation error for 25 ns after each clock edge (about 0.2 ns) and while the comparator regenerates (about 0.08 ns). The whole-circuit bench also places breakpoints 0.25 ns apart for 25 ns after each clock edge and 5 ns apart through the supply ramp, because the sine pacers alone let Newton diverge about once in 300 cycles where the logic and the comparator switch. doc/design_failures.rst records the seven attempts.
+
+clkgen now has 72 transistors (194 before), and the whole circuit 333. 89 % of the CPU time is the evaluation of the PSP devices, about 1.3 ms an iteration.
+
+TIMETABLE
 
 ## Use
 
@@ -30,7 +34,7 @@ Set-up on a fresh machine needs ngspice 45 with OSDI, xschem, Magic, netgen and 
 | `make` | builds the netlists and runs the whole circuit at typical, printing its ones density and power |
 | `make layout` | draws ota1 in Magic and writes build/layout/ota1.gds |
 | `make test` | what CI runs: builds every netlist and the layout, runs the tests in tests/, measures LU.b and the wide-line spaces on the ota1 GDS (tools/kit_rules.py), then runs `signoff run` on each configuration in signoff/ side by side and prints each report whole, signoff/modulator.toml first |
-| `make dc_sweep` | the whole circuit at five DC inputs from -0.45 to +0.45 of full scale at every corner, recorded in doc/dc_sweep.rst (about 10 CPU-hours) |
+| `make dc_sweep` | the whole circuit at five DC inputs from -0.45 to +0.45 of full scale at every corner, recorded in doc/dc_sweep.rst (about 12 CPU-hours) |
 | `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives (crossings/crossings.toml), recorded in doc/crossings.rst |
 
 `.ci/run` installs what CI needs and calls `make test`. Each configuration's report ends in its own verdict line.
