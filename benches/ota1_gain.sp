@@ -12,7 +12,8 @@
 .csparam start={start}
 .csparam hold={hold}
 
-vdd vdd 0 {vdd}
+* supply, references and reset ramp up from zero, so the run starts from a solved all-zero state
+vdd vdd 0 pwl(0 0 10u {vdd})
 xbias vdd 0 ibias_ota1 ibias_ota2 ibias_trim bias
 
 * ota2 bias into a diode load
@@ -27,9 +28,9 @@ rtrim0 trim0 0 1k
 xtrim vdd 0 ibias_trim trim4 trim3 trim2 trim1 trim0 foldn foldp trimdac
 
 * references
-vrefp refp_s 0 0.8
+vrefp refp_s 0 pwl(0 0 10u 0.8)
 rrefp refp_s refp 100
-vrefn refn_s 0 0.3
+vrefn refn_s 0 pwl(0 0 10u 0.3)
 rrefn refn_s refn 100
 
 * nonoverlapping clocks, 256 kHz
@@ -66,7 +67,7 @@ vdn drvn 0 pwl(0 0.55 {start} 0.55 {start+5u} 0.70
 + {start+5*hold} 0.50 {start+5*hold+1u} 0.45 {start+6*hold} 0.45 {start+6*hold+1u} 0.40)
 
 * reset: virtual grounds to refn, outputs shorted
-vrst rst_s 0 pwl(0 {vdd} 20u {vdd} {20u+edge} 0)
+vrst rst_s 0 pwl(0 0 10u {vdd} 20u {vdd} {20u+edge} 0)
 vrstb rstb_s 0 pwl(0 0 20u 0 {20u+edge} {vdd})
 rrst rst_s rst 100
 rrstb rstb_s rstb 100

@@ -148,6 +148,9 @@ Trim step 30 % above plan
 Benches
 -------
 
+ota1_gain with no operating point (slow_cold, extracted ota1)
+   With the supply and references at their full levels from time zero, the operating point of the gain bench converged only through ngspice's transient fallback, and on the extracted ota1 at slow_cold it failed ("trouble with node xbias.pg"), so the bench printed no gain. The supply, references and rst now ramp up from zero, so the run starts from a solved all-zero state.
+
 ota1_gain offset of the wrong sign (typ)
    A hand-made stand-in for the trim DAC sent 16 units to foldp where the integrator sends them to foldn, which flipped the sign of the offset (-1.0 mV became +0.96 mV). The bench now instantiates the trimdac cell at code 10000, wired as in int1.
 
