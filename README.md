@@ -85,7 +85,7 @@ Set-up on a fresh machine needs ngspice 45 with OSDI, xschem, Magic, netgen and 
 | `make` | builds the netlists and runs the whole circuit at typical, printing its ones density and power |
 | `make layout` | draws ota1 in Magic and writes build/layout/ota1.gds |
 | `make test` | what CI runs: builds every netlist and the layout, runs the tests in tests/, measures LU.b and the wide-line spaces on the ota1 GDS (tools/kit_rules.py), then runs `signoff run` on each configuration in signoff/ side by side and prints each report whole, signoff/modulator.toml first |
-| `make dc_sweep` | the whole circuit at five DC inputs from -0.45 to +0.45 of full scale at every corner, recorded in doc/dc_sweep.rst (about 12 CPU-hours) |
+| `make dc_sweep` | the whole circuit at five DC inputs from -0.45 to +0.45 of full scale at every corner, recorded in doc/dc_sweep.rst (about 15 CPU-hours) |
 | `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives (crossings/crossings.toml), recorded in doc/crossings.rst |
 
 `.ci/run` installs what CI needs and calls `make test`. Each configuration's report ends in its own verdict line.
