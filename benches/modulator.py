@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import re
 import resource
 import sys
 from pathlib import Path
@@ -23,7 +22,6 @@ TRTOL = 1
 NEWTON_LIMIT = 10
 EDGE_SPACING = 0.25e-9
 RAMP_SPACING = 5e-9
-RAMP_CYCLE = 0
 CLOCK_WINDOW = 25e-9
 CYCLE = 8e-9
 LATCH_CYCLE = 3e-9
@@ -74,7 +72,6 @@ rshort short {short} 1k
 cbs bs 0 10f
 
 * short steps through the ramp, after every clock edge and after the release of rst
-{ramp_pacer}
 xpace_clock pacer_clock delay={clock_start} window={window} cycle={cycle}
 {corner_pacers}
 xpace_release pacer_edge at={release} window=25n cycle={cycle}
@@ -117,10 +114,10 @@ def write_deck(folder, header, netlist, vdd, cycles, pins, short, steps):
                        short="vdd" if short else "0",
                        clock=clock.pulse(CLOCK_START * PERIOD, f"{vdd:g}"), clock_start=f"{CLOCK_START * PERIOD:.9e}",
                        release=f"{release:.9e}", release_end=f"{release + 5e-9:.9e}",
-                       step=f"{steps.step:g}", trtol=f"{steps.trtol:g}", newton_limit=steps.newton_limit, window=f"{steps.window:g}",
-                       cycle=f"{steps.cycle:g}", corner_pacers=corner_pacers(steps), ramp_pacer=(f"xpace_ramp pacer_edge at=1n window=10u cycle={steps.ramp_cycle:g}"
-                                   if steps.ramp_cycle else "* no pacer through the supply ramp"), latch_cycle=f"{steps.latch_cycle:g}",
-                       options=" ".join(steps.option), stop=f"{(RESET_CYCLES + cycles) * PERIOD + TAIL:.9e}")
+                       step=f"{steps.step:g}", trtol=f"{steps.trtol:g}", newton_limit=steps.newton_limit,
+                       window=f"{steps.window:g}", cycle=f"{steps.cycle:g}", corner_pacers=corner_pacers(steps),
+                       latch_cycle=f"{steps.latch_cycle:g}", options=" ".join(steps.option),
+                       stop=f"{(RESET_CYCLES + cycles) * PERIOD + TAIL:.9e}")
     path = folder / "modulator.sp"
     path.write_text(text)
     return path
@@ -169,7 +166,6 @@ def main():
     parser.add_argument("--latch-cycle", type=float, default=LATCH_CYCLE, help="period of the latch pacer's sine, s")
     parser.add_argument("--edge-spacing", type=float, default=EDGE_SPACING, help="breakpoints after each clock edge, s")
     parser.add_argument("--ramp-spacing", type=float, default=RAMP_SPACING, help="breakpoints through the supply ramp, s")
-    parser.add_argument("--ramp-cycle", type=float, default=RAMP_CYCLE, help="period of a pacer through the supply ramp, s")
     parser.add_argument("--trtol", type=float, default=TRTOL, help="truncation-error factor")
     parser.add_argument("--newton-limit", type=int, default=NEWTON_LIMIT, help="Newton iterations before a step is cut")
     parser.add_argument("--option", action="append", default=[], help="another simulator option, name=value")
