@@ -19,7 +19,7 @@ Figures come from ngspice 45 with the kit's PSP models, junction areas from the 
 
 | row | bench | limit | typ | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|---|
-| ota1_gain (modulator configuration) | ota1_gain | at least 80 dB | 87.1 dB | 88.2 dB (1) | 84.6 dB | 84.7 dB |
+| ota1_gain (modulator configuration) | ota1_gain | at least 80 dB | 87.1 dB | 88.2 dB (1) | 84.6 dB | 84.6 dB (1) |
 | ota1_gain_extracted (signoff/ota1.toml) | ota1_gain | at least 80 dB | 87.1 dB (1) | 88.2 dB (1) | 84.6 dB | 84.6 dB (4) |
 | int1_settle | int1_settle | at most 1500 ns | 562 ns | 711 ns | 655 ns | 450 ns |
 | pm_int1 | stb | at least 55 deg | 79.8 | 83.3 | 81.7 | 78.5 |
@@ -45,7 +45,7 @@ Figures come from ngspice 45 with the kit's PSP models, junction areas from the 
 | vg1_level, vg2_level | modulator | 0.25 to 0.35 V | 0.300, 0.299 V (2) | 0.299, 0.300 V | 0.300, 0.306 V | 0.301, 0.308 V (3) |
 | short_vg1_level | short_mode | 0.25 to 0.35 V | | 0.299 V | 0.300 V | 0.300 V |
 
-(1) The CI run of 15ded2b printed no gain at slow_cold in the modulator configuration, because the bench's operating point failed on the extracted ota1. The bench now ramps its supply from zero, and these figures come from `signoff sim signoff/modulator.toml ota1_gain --corner slow_cold,fast_hot` and `signoff sim signoff/ota1.toml ota1_gain --corner slow_cold,typ` on commit c1bf518 (fast_hot read 84.6 dB there).
+(1) The CI run of 15ded2b printed no gain at slow_cold in the modulator configuration, because the bench's operating point failed on the extracted ota1. The bench now ramps its supply from zero. The clean-clone CI run of c1bf518 printed 87.1, 88.2, 84.6 and 84.6 dB in the modulator configuration, and the same stb, int1_settle, startup and offset figures as the run of 15ded2b. The other figures marked (1) come from `signoff sim signoff/modulator.toml ota1_gain --corner slow_cold,fast_hot` and `signoff sim signoff/ota1.toml ota1_gain --corner slow_cold,typ` on commit c1bf518 (fast_hot read 84.6 dB there).
 
 (4) `signoff sim signoff/ota1.toml ota1_gain --corner fast_hot` before the supply ramp was added to the bench.
 
@@ -74,7 +74,7 @@ clkgen now has 72 transistors (194 before), and the whole circuit 333. 89 % of t
 | slow_hot, 410 cycles, clean-clone CI | attempt 5 | 1,969 | 2,133 |
 | typ, 11 cycles | attempt 7, the present one | 102 | 4,424 |
 
-Each run is one ngspice thread on a machine loaded with 6 to 12 other runs, which inflates the CPU time. The present step control costs about 4,400 iterations a cycle, so the modulator bench takes about 45 minutes of CPU a corner, against the targets of 2,000 iterations and 15 minutes (signoff/pending). In the clean-clone CI run of 15ded2b short_mode took 340 to 440 s a corner with attempt 5 and each offset sample 32 to 46 s (mean 34 to 41 s at the four corners). Single runs with `signoff sim` at typ took 71 s for stb, 15 s for clkgen at fast_hot, 36 s for ota1_gain at fast_hot, and 348 s for int1_settle, startup and ota1_gain together. The whole of CI therefore needs about 300 CPU-minutes, above the 200 planned, and about an hour on 8 cores.
+Each run is one ngspice thread on a machine loaded with 6 to 12 other runs, which inflates the CPU time. The present step control costs about 4,400 iterations a cycle, so the modulator bench takes about 45 minutes of CPU a corner, against the targets of 2,000 iterations and 15 minutes (signoff/pending). In the clean-clone CI run of 15ded2b short_mode took 340 to 440 s a corner with attempt 5 and each offset sample 32 to 46 s (mean 34 to 41 s at the four corners; 36 to 55 s in the run of c1bf518, with the whole-circuit runs beside it). Single runs with `signoff sim` at typ took 71 s for stb, 15 s for clkgen at fast_hot, 36 s for ota1_gain at fast_hot, and 348 s for int1_settle, startup and ota1_gain together. The whole of CI therefore needs about 300 CPU-minutes, above the 200 planned, and about an hour on 8 cores.
 
 ## Use
 
