@@ -43,11 +43,13 @@ Figures come from ngspice 45 with the kit's PSP models, junction areas from the 
 | function_typ, function (density error, 400 cycles at 0.3 of full scale) | modulator | at most 0.01 | 0.0025 (2) | 0.0025 | 0.0025 | 0.0025 (3) |
 | power | modulator | at most 50 uW at typ | 31.1 uW (2) | 22.1 uW | 28.0 uW | 45.2 uW (3) |
 | vg1_level, vg2_level | modulator | 0.25 to 0.35 V | 0.300, 0.299 V (2) | 0.299, 0.300 V | 0.300, 0.306 V | 0.301, 0.308 V (3) |
-| short_vg1_level | short_mode | 0.25 to 0.35 V | | 0.299 V | 0.300 V | 0.300 V |
+| short_vg1_level | short_mode | 0.25 to 0.35 V | 0.299 V (5) | 0.299 V (5) | 0.300 V (5) | 0.300 V (5) |
 
 (1) The CI run of 15ded2b printed no gain at slow_cold in the modulator configuration, because the bench's operating point failed on the extracted ota1. The bench now ramps its supply from zero. The clean-clone CI run of c1bf518 printed 87.1, 88.2, 84.6 and 84.6 dB in the modulator configuration, and the same stb, int1_settle, startup and offset figures as the run of 15ded2b. The other figures marked (1) come from `signoff sim signoff/modulator.toml ota1_gain --corner slow_cold,fast_hot` and `signoff sim signoff/ota1.toml ota1_gain --corner slow_cold,typ` on commit c1bf518 (fast_hot read 84.6 dB there).
 
 (4) `signoff sim signoff/ota1.toml ota1_gain --corner fast_hot` before the supply ramp was added to the bench.
+
+(5) The clean-clone CI run of c1bf518, with the present step control over 70 cycles (3,802 to 4,390 iterations a cycle, 576 to 663 s).
 
 (2) From the modulator bench on the schematic of ota1 with the sine pacers of step-control attempt 2 (doc/design_failures.rst), `signoff sim signoff/modulator.toml modulator --corner typ`. The CI run of 15ded2b was ended before its typ run finished.
 
@@ -74,7 +76,7 @@ clkgen now has 72 transistors (194 before), and the whole circuit 333. 89 % of t
 | slow_hot, 410 cycles, clean-clone CI | attempt 5 | 1,969 | 2,133 |
 | typ, 11 cycles | attempt 7, the present one | 102 | 4,424 |
 
-Each run is one ngspice thread on a machine loaded with 6 to 12 other runs, which inflates the CPU time. The present step control costs about 4,400 iterations a cycle, so the modulator bench takes about 45 minutes of CPU a corner, against the targets of 2,000 iterations and 15 minutes (signoff/pending). In the clean-clone CI run of 15ded2b short_mode took 340 to 440 s a corner with attempt 5 and each offset sample 32 to 46 s (mean 34 to 41 s at the four corners; 36 to 55 s in the run of c1bf518, with the whole-circuit runs beside it). Single runs with `signoff sim` at typ took 71 s for stb, 15 s for clkgen at fast_hot, 36 s for ota1_gain at fast_hot, and 348 s for int1_settle, startup and ota1_gain together. The whole of CI therefore needs about 300 CPU-minutes, above the 200 planned, and about an hour on 8 cores.
+Each run is one ngspice thread on a machine loaded with 6 to 12 other runs, which inflates the CPU time. The present step control costs about 4,400 iterations a cycle, so the modulator bench takes about 45 minutes of CPU a corner, against the targets of 2,000 iterations and 15 minutes (signoff/pending). In the clean-clone CI run of c1bf518 short_mode took 576 to 663 s a corner with the present step control, and in the run of 15ded2b each offset sample 32 to 46 s (mean 34 to 41 s at the four corners; 36 to 55 s in the run of c1bf518, with the whole-circuit runs beside it). Single runs with `signoff sim` at typ took 71 s for stb, 15 s for clkgen at fast_hot, 36 s for ota1_gain at fast_hot, and 348 s for int1_settle, startup and ota1_gain together. The whole of CI therefore needs about 300 CPU-minutes, above the 200 planned, and about an hour on 8 cores.
 
 ## Use
 
