@@ -16,11 +16,12 @@ ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1 / 256e3
 RESET_CYCLES = 10
 CLOCK_START = 3
-TAIL = 20e-9
+# the run ends 1 ns into the clock edge after its last cycle, before clkgen or the comparator respond
+TAIL = 1e-9
 STEP = 50e-9
 TRTOL = 1
 NEWTON_LIMIT = 10
-EDGE_SPACING = 0.25e-9
+EDGE_SPACING = 0.5e-9
 RAMP_SPACING = 5e-9
 CLOCK_WINDOW = 25e-9
 CYCLE = 8e-9
@@ -36,10 +37,10 @@ DECK = """* whole modulator, {cycles} cycles after reset
 .include "{root}/benches/pacer.spice"
 
 * a tight truncation-error bound keeps Newton converging where the integrators slew early in phase 2;
-* breakpoints 5 ns apart through the supply ramp and 0.25 ns apart for 25 ns after each clock edge,
-* where clkgen (7 to 17 ns), the switches, the comparator and its latch switch, restart the step at a
-* tenth of the gap, which the pacers on sines alone did not do safely over 400 cycles; the latch pacer
-* adds steps near 0.08 ns while the comparator regenerates
+* breakpoints {edge_spacing} apart for 25 ns after each clock edge, where clkgen (7 to 17 ns), the
+* switches, the comparator and its latch switch, and 5 ns apart through the supply ramp, restart the step
+* at a tenth of the gap, which the pacers on sines alone did not do safely over 400 cycles; the latch
+* pacer adds steps near 0.08 ns while the comparator regenerates
 .option trtol={trtol} itl4={newton_limit} {options}
 
 * supply, references and input ramp together, since a pin above the supply forward-biases the switch wells
@@ -72,9 +73,9 @@ rshort short {short} 1k
 cbs bs 0 10f
 
 * short steps through the ramp, after every clock edge and after the release of rst
-xpace_clock pacer_clock delay={clock_start} window={window} cycle={cycle}
+{clock_pacer}
 {corner_pacers}
-xpace_release pacer_edge at={release} window=25n cycle={cycle}
+xpace_release pacer_edge at={release} window=25n cycle={release_cycle}
 xpace_latch xdut.xcore.xcmp.clke xdut.xcore.xcmp.op xdut.xcore.xcmp.on pacer_latch cycle={latch_cycle}
 
 xdut vdd 0 inp inn refp refn clk rst trim4 trim3 trim2 trim1 trim0 short bs modulator
@@ -92,33 +93,45 @@ rusage traniter
 """
 
 
-def corner_pacers(steps):
-    """Breakpoints after every clock edge and through the supply ramp, written for this run."""
+def clock_pacer(steps):
+    """The sine pacer after every clock edge, if asked for."""
+    if not steps.cycle:
+        return "* no sine pacer after the clock edges"
+    return f"xpace_clock pacer_clock delay={CLOCK_START * PERIOD:.9e} window={steps.window:g} cycle={steps.cycle:g}"
+
+
+def corner_pacers(steps, shift=0.0):
+    """Breakpoints after every clock edge and through the supply ramp, written for this run.
+
+    shift moves the breakpoints of the clock edges later, so that a rerun takes other steps.
+    """
     lines = []
     if steps.edge_spacing:
-        lines.append(clock.corner_pacer("pace_rise", CLOCK_START * PERIOD - 2e-9, steps.window, steps.edge_spacing,
-                                        PERIOD))
-        lines.append(clock.corner_pacer("pace_fall", (CLOCK_START + 0.5) * PERIOD - 2e-9, steps.window,
+        lines.append(clock.corner_pacer("pace_rise", CLOCK_START * PERIOD - 2e-9 + shift, steps.window,
+                                        steps.edge_spacing, PERIOD))
+        lines.append(clock.corner_pacer("pace_fall", (CLOCK_START + 0.5) * PERIOD - 2e-9 + shift, steps.window,
                                         steps.edge_spacing, PERIOD))
     if steps.ramp_spacing:
         lines.append(clock.corner_pacer("pace_ramp", 1e-9, 10e-6, steps.ramp_spacing))
     return "\n".join(lines) or "* no breakpoint pacers"
 
 
-def write_deck(folder, header, netlist, vdd, cycles, pins, short, steps):
+def write_deck(folder, header, netlist, vdd, cycles, pins, short, steps, shift=0.0, name="modulator"):
     # rst falls in phase 1, after the comparator edge that it held, so the first decision is the latch's forced 0
     # and the comparator never fires on the exactly balanced second integrator that rst leaves behind
     release = RESET_CYCLES * PERIOD + PERIOD / 4
     text = DECK.format(cycles=cycles, header=header, netlist=netlist, root=ROOT, vdd=vdd, pins=pins,
                        inp=0.55 + pins * FULL_SCALE / 2, inn=0.55 - pins * FULL_SCALE / 2,
                        short="vdd" if short else "0",
-                       clock=clock.pulse(CLOCK_START * PERIOD, f"{vdd:g}"), clock_start=f"{CLOCK_START * PERIOD:.9e}",
+                       clock=clock.pulse(CLOCK_START * PERIOD, f"{vdd:g}"),
                        release=f"{release:.9e}", release_end=f"{release + 5e-9:.9e}",
                        step=f"{steps.step:g}", trtol=f"{steps.trtol:g}", newton_limit=steps.newton_limit,
-                       window=f"{steps.window:g}", cycle=f"{steps.cycle:g}", corner_pacers=corner_pacers(steps),
-                       latch_cycle=f"{steps.latch_cycle:g}", options=" ".join(steps.option),
+                       clock_pacer=clock_pacer(steps), release_cycle=f"{CYCLE:g}",
+                       corner_pacers=corner_pacers(steps, shift),
+                       latch_cycle=f"{steps.latch_cycle:g}", edge_spacing=f"{steps.edge_spacing * 1e9:g} ns",
+                       options=" ".join(steps.option),
                        stop=f"{(RESET_CYCLES + cycles) * PERIOD + TAIL:.9e}")
-    path = folder / "modulator.sp"
+    path = folder / f"{name}.sp"
     path.write_text(text)
     return path
 
@@ -162,7 +175,7 @@ def main():
     parser.add_argument("--short", action="store_true", help="hold short high, so the loop sees zero input")
     parser.add_argument("--step", type=float, default=STEP, help="largest time step outside the paced windows, s")
     parser.add_argument("--window", type=float, default=CLOCK_WINDOW, help="paced time after each clock edge, s")
-    parser.add_argument("--cycle", type=float, default=CYCLE, help="period of the clock pacer's sine, s")
+    parser.add_argument("--cycle", type=float, default=0, help="period of a sine pacer after each clock edge, s; 0 for none")
     parser.add_argument("--latch-cycle", type=float, default=LATCH_CYCLE, help="period of the latch pacer's sine, s")
     parser.add_argument("--edge-spacing", type=float, default=EDGE_SPACING, help="breakpoints after each clock edge, s")
     parser.add_argument("--ramp-spacing", type=float, default=RAMP_SPACING, help="breakpoints through the supply ramp, s")
@@ -176,11 +189,23 @@ def main():
     deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, arguments.cycles,
                       arguments.pins, arguments.short, arguments)
 
+    # Newton diverges at about one clock edge in a thousand, where clkgen and the comparator switch together,
+    # and a diverged step depends on the steps before it rather than on the circuit's state (doc/design_failures.rst,
+    # attempt 8); a run that stops is run once more from the start with every edge breakpoint half a spacing later,
+    # and the figures say that it was
+    reruns = 0
     try:
         iterations = ngspice.run(deck, folder / "modulator.log")
     except ngspice.SimulationError as error:
-        print(error, file=sys.stderr)
-        return 1
+        print(f"modulator: {error}; run again with the edge breakpoints shifted by half their spacing", file=sys.stderr)
+        reruns = 1
+        deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, arguments.cycles,
+                          arguments.pins, arguments.short, arguments, arguments.edge_spacing / 2, "modulator_rerun")
+        try:
+            iterations = ngspice.run(deck, folder / "modulator_rerun.log")
+        except ngspice.SimulationError as error:
+            print(error, file=sys.stderr)
+            return 1
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     try:
@@ -190,6 +215,7 @@ def main():
         return 1
     values["cpu_s"] = cpu.ru_utime + cpu.ru_stime
     values["iterations_per_cycle"] = iterations / (RESET_CYCLES + arguments.cycles)
+    values["reruns"] = reruns
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0

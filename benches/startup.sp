@@ -40,10 +40,12 @@ rtrim0 trim0 0 1k
 rshort short 0 1k
 cbs bs 0 10f
 
-* short steps through the supply ramp and after every edge
+* short steps through the supply ramp and after every edge; the clock pacer's sine of 4 ns (steps near
+* 0.1 ns) carries ff devices at 1.32 V and 70 C with wcs passives, where the default 8 ns stopped 8 ns
+* after a falling edge (doc/crossings.rst)
 .include pacer.spice
 xpace_ramp pacer_edge at=1n window=10u cycle=0.2u
-xpace_clock pacer_clock delay={3*period}
+xpace_clock pacer_clock delay={3*period} cycle=4n
 xpace_release pacer_edge at={release}
 xpace_latch xdut.xcmp.clke xdut.xcmp.op xdut.xcmp.on pacer_latch
 

@@ -99,9 +99,10 @@ Whole circuit took 3,865 to 4,312 Newton iterations a cycle
    4. The fixed windows replaced by a pacer that follows clkgen, from clk leaving a rail until the last complement of the new phase arrives. With the default truncation-error factor of 7 and steps scaled to match it took 1,077 to 1,950 iterations a cycle, but the 410-cycle runs at typ and slow_cold stopped 128 to 137 ns into phase 2, where the integrators slew, and a run without a pacer through the supply ramp stopped at 4.7 us at slow_cold. With trtol=1 the runs at typ, slow_hot and fast_hot stopped 7 to 11 ns after a rising edge, where the comparator's SR latch flips after both pacers had closed.
    5. Attempt 3 with a limit of four Newton iterations a time point instead of ten, so that a retry starts from a less diverged guess: slow_cold ran past cycle 59, but the clean-clone CI run stopped at fast_hot in cycle 288, 7.5 ns after a rising edge, and the iterations doubled to about 4,700 a cycle.
    6. Breakpoints 0.25 ns apart for 25 ns after each rising edge and 5 ns apart through the supply ramp, with the sine pacers after the falling edges and in the latch (about 3,150 iterations a cycle at typ): the clean-clone CI run stopped at slow_hot 15 ns into the first phase 2 after rst, where the DAC switches and int1 takes its largest step.
-   7. Breakpoints 0.25 ns apart for 25 ns after both clock edges, as the first cut had, and 5 ns apart through the supply ramp, with the latch pacer. This is the bench's step control. It takes about 4,400 iterations a cycle at typ, so the bench misses its own targets of 2,000 iterations a cycle and 15 minutes of CPU a corner.
+   7. Breakpoints 0.25 ns apart for 25 ns after both clock edges, as the first cut had, and 5 ns apart through the supply ramp, with the sine pacers after each edge and in the latch: about 4,400 iterations a cycle at typ and 45 to 50 minutes of CPU a corner. The landing CI run of that commit failed after 4,482 s with the modulator configuration's spec check failed; the part of its log that was kept does not name the row. Its 400-cycle runs start about 15 minutes into CI and the bench's time-out was 60 minutes, so a time-out is the likely cause, but this was not confirmed.
+   8. Breakpoints 0.5 ns apart for 25 ns after both clock edges and no sine pacer there, with the latch pacer and the ramp breakpoints: 818 time points a cycle at typ against 1,351, and 2,395 to 2,531 iterations a cycle over 410 cycles (typ 2,137 s, slow_cold 2,182 s, slow_hot 2,014 s of CPU, on a machine loaded with about 20 other runs). Density error (0.0025), power (31.08, 22.11, 27.96 uW) and the virtual-ground levels are those of attempts 2, 3 and 7 to the printed digits. The fast_hot run stopped 7.5 ns after the rising edge that follows its last cycle, inside the 20 ns tail of the run, on a breakpoint, with every shorter retry failing. This is the bench's step control, with two changes: the run now ends 1 ns into that edge, before clkgen or the comparator respond, and a run that stops is run once more from the start with every edge breakpoint 0.25 ns later, which the bench prints as reruns = 1 (tests/test_modulator.py).
 
-   A looser reltol of 1e-3 halved the iterations at typ but stopped at slow_cold and moved the fast_hot power from 45.2 to 55.0 uW, and 3e-4 stopped at fast_hot, so reltol stays at 1e-4. KLU gave no gain, because 89 % of the time is the evaluation of the PSP devices (1.3 ms an iteration for the 333 transistors).
+   A looser reltol of 1e-3 halved the iterations at typ but stopped at slow_cold and moved the fast_hot power from 45.2 to 55.0 uW, and 3e-4 stopped at fast_hot, so reltol stays at 1e-4. KLU gave no gain, because 89 % of the time is the evaluation of the PSP devices. A 13-cycle run at typ on an otherwise idle machine (``rusage all``) spent 111 of its 130 s loading the matrix, 2.0 ms an iteration for the 333 transistors, so 15 minutes of CPU a corner would allow about 1,100 iterations a cycle, fewer than any step control tried here that ran 400 cycles.
 
 booster_n phase margin of 44 deg (fast_hot)
    Once the estimated wire loads came off the schematic, the booster_n loops crossed at 17.7 MHz with 44.3 deg, because the folding node and the booster's own mirror set poles close to that crossover. A 40 fF load gave 60.8 deg at 11.3 MHz, and a shorter booster mirror (L = 2 um) gave 50.6 deg but cost 1.9 dB of gain. A gate capacitor of 1.2 x 1.2 um on each booster_n output holds the crossover at 12 to 14 MHz, about 3.5 times the integrator's, with 53.7 to 54.9 deg.
@@ -159,3 +160,6 @@ Start-up fault not caught
 
 int1_settle deck could not have run
    The deck read ``.meas`` results inside its control block, where ngspice does not provide them, and ``.tran`` with a control ``run`` made ngspice run the transient twice. The analysis and every measurement now run inside the control block, and a failed measurement voids the run.
+
+Startup bench stopped at the crossing of ff, 1.32 V and 70 C with wcs passives
+   ``make crossings`` stopped the startup bench with "timestep too small" 8 ns after a falling clock edge (80.09 us), with the clock pacer's sine of 8 ns holding the step near 0.2 ns. The same case with a sine of 4 ns ran to the end (bias 11.91 us, virtual grounds 0.2998 and 0.309 V, ``signoff sim crossings/crossings.toml startup --corner fast_passives_slow``), and benches/startup.sp now sets it.

@@ -1,3 +1,6 @@
+import re
+import sys
+
 import pytest
 
 from benches import modulator
@@ -58,3 +61,50 @@ def test_a_run_that_ends_early_fails(tmp_path):
     path = write_run(tmp_path / "waves.txt", bits, stop=(modulator.RESET_CYCLES + 9.5) * PERIOD)
     with pytest.raises(WaveformError):
         modulator.figures(path, 1.2, 10, 0.3)
+
+
+def run_bench(tmp_path, monkeypatch, outcomes):
+    """main() with ngspice replaced: each call stops or writes a run of the ideal loop, in the given order."""
+    bits = ideal_loop.bits(0.3, 3)
+    calls = []
+
+    def run(deck, log):
+        calls.append(deck.name)
+        if not outcomes[len(calls) - 1]:
+            raise modulator.ngspice.SimulationError("ngspice failed (exit 1)")
+        write_run(deck.parent / "waves.txt", bits)
+        return 13000
+
+    monkeypatch.setattr(modulator.ngspice, "run", run)
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_HEADER", "header.spice"),
+                        ("SIGNOFF_NETLIST", "cells.spice")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(sys, "argv", ["modulator.py", "--cycles", "3"])
+    return modulator.main(), calls
+
+
+def rise_delay(deck):
+    return float(re.search(r"(?m)^vpace_rise .*?td=(\S+)", deck.read_text(), re.S)[1])
+
+
+def test_a_stopped_run_is_run_again_with_shifted_breakpoints(tmp_path, monkeypatch, capsys):
+    status, calls = run_bench(tmp_path, monkeypatch, [False, True])
+    assert status == 0
+    assert calls == ["modulator.sp", "modulator_rerun.sp"]
+    assert "reruns = 1" in capsys.readouterr().out
+    shift = rise_delay(tmp_path / "modulator_rerun.sp") - rise_delay(tmp_path / "modulator.sp")
+    assert shift == pytest.approx(modulator.EDGE_SPACING / 2)
+
+
+def test_a_run_that_goes_through_is_not_repeated(tmp_path, monkeypatch, capsys):
+    status, calls = run_bench(tmp_path, monkeypatch, [True])
+    assert status == 0
+    assert calls == ["modulator.sp"]
+    assert "reruns = 0" in capsys.readouterr().out
+
+
+def test_a_rerun_that_stops_fails(tmp_path, monkeypatch, capsys):
+    status, calls = run_bench(tmp_path, monkeypatch, [False, False])
+    assert status == 1
+    assert len(calls) == 2
+    assert "density" not in capsys.readouterr().out

@@ -105,12 +105,13 @@ def main():
     parser.add_argument("sweep", choices=["dc", "crossings"])
     parser.add_argument("--jobs", type=int, default=8)
     parser.add_argument("--corners", nargs="+", default=CORNERS, help="dc: run these corners only")
+    parser.add_argument("--inputs", nargs="+", type=float, default=INPUTS, help="dc: run these inputs only")
     parser.add_argument("--record", action="store_true", help="dc: write the record from the runs already made")
     arguments = parser.parse_args()
     if arguments.sweep == "dc":
         if not arguments.record:
             with ThreadPoolExecutor(arguments.jobs) as pool:
-                list(pool.map(dc_case, [(corner, pins) for corner in arguments.corners for pins in INPUTS]))
+                list(pool.map(dc_case, [(corner, pins) for corner in arguments.corners for pins in arguments.inputs]))
         cases = [(corner, pins) for corner in CORNERS for pins in INPUTS]
         text, failed = dc_record(cases)
         (ROOT / "doc" / "dc_sweep.rst").write_text(text)
