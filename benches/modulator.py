@@ -168,6 +168,11 @@ def figures(waves, vdd, cycles, loop_input):
     }
 
 
+def numerical_stop(log):
+    """Whether ngspice gave up for a step too small, the only failure that a rerun with other steps can mend."""
+    return log.exists() and "imestep too small" in log.read_text(errors="replace")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--cycles", type=int, default=400)
@@ -197,6 +202,9 @@ def main():
     try:
         iterations = ngspice.run(deck, folder / "modulator.log")
     except ngspice.SimulationError as error:
+        if not numerical_stop(folder / "modulator.log"):
+            print(error, file=sys.stderr)
+            return 1
         print(f"modulator: {error}; run again with the edge breakpoints shifted by half their spacing", file=sys.stderr)
         reruns = 1
         deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, arguments.cycles,

@@ -64,13 +64,15 @@ def test_a_run_that_ends_early_fails(tmp_path):
 
 
 def run_bench(tmp_path, monkeypatch, outcomes):
-    """main() with ngspice replaced: each call stops or writes a run of the ideal loop, in the given order."""
+    """main() with ngspice replaced: each call writes a run of the ideal loop ("ran") or fails with that log text."""
     bits = ideal_loop.bits(0.3, 3)
     calls = []
 
     def run(deck, log):
         calls.append(deck.name)
-        if not outcomes[len(calls) - 1]:
+        outcome = outcomes[len(calls) - 1]
+        if outcome != "ran":
+            log.write_text(outcome)
             raise modulator.ngspice.SimulationError("ngspice failed (exit 1)")
         write_run(deck.parent / "waves.txt", bits)
         return 13000
@@ -83,12 +85,21 @@ def run_bench(tmp_path, monkeypatch, outcomes):
     return modulator.main(), calls
 
 
+STOP = "doAnalyses: TRAN:  Timestep too small; time = 0.0004, timestep = 6.25e-20"
+
+
+def test_a_run_that_fails_otherwise_is_not_repeated(tmp_path, monkeypatch, capsys):
+    status, calls = run_bench(tmp_path, monkeypatch, ["Error: unknown subckt: modulator"])
+    assert status == 1
+    assert calls == ["modulator.sp"]
+
+
 def rise_delay(deck):
     return float(re.search(r"(?m)^vpace_rise .*?td=(\S+)", deck.read_text(), re.S)[1])
 
 
 def test_a_stopped_run_is_run_again_with_shifted_breakpoints(tmp_path, monkeypatch, capsys):
-    status, calls = run_bench(tmp_path, monkeypatch, [False, True])
+    status, calls = run_bench(tmp_path, monkeypatch, [STOP, "ran"])
     assert status == 0
     assert calls == ["modulator.sp", "modulator_rerun.sp"]
     assert "reruns = 1" in capsys.readouterr().out
@@ -97,14 +108,14 @@ def test_a_stopped_run_is_run_again_with_shifted_breakpoints(tmp_path, monkeypat
 
 
 def test_a_run_that_goes_through_is_not_repeated(tmp_path, monkeypatch, capsys):
-    status, calls = run_bench(tmp_path, monkeypatch, [True])
+    status, calls = run_bench(tmp_path, monkeypatch, ["ran"])
     assert status == 0
     assert calls == ["modulator.sp"]
     assert "reruns = 0" in capsys.readouterr().out
 
 
 def test_a_rerun_that_stops_fails(tmp_path, monkeypatch, capsys):
-    status, calls = run_bench(tmp_path, monkeypatch, [False, False])
+    status, calls = run_bench(tmp_path, monkeypatch, [STOP, STOP])
     assert status == 1
     assert len(calls) == 2
     assert "density" not in capsys.readouterr().out
