@@ -21,7 +21,10 @@ TAIL = 1e-9
 STEP = 50e-9
 TRTOL = 1
 NEWTON_LIMIT = 10
-EDGE_SPACING = 0.5e-9
+# the comparator fires and clkgen's new phase arrives after the rising edge, where every stop with
+# breakpoints 0.5 ns apart happened (doc/design_failures.rst, attempts 8 and 9)
+RISE_SPACING = 0.25e-9
+FALL_SPACING = 0.5e-9
 RAMP_SPACING = 5e-9
 CLOCK_WINDOW = 25e-9
 CYCLE = 8e-9
@@ -37,10 +40,11 @@ DECK = """* whole modulator, {cycles} cycles after reset
 .include "{root}/benches/pacer.spice"
 
 * a tight truncation-error bound keeps Newton converging where the integrators slew early in phase 2;
-* breakpoints {edge_spacing} apart for 25 ns after each clock edge, where clkgen (7 to 17 ns), the
-* switches, the comparator and its latch switch, and 5 ns apart through the supply ramp, restart the step
-* at a tenth of the gap, which the pacers on sines alone did not do safely over 400 cycles; the latch
-* pacer adds steps near 0.08 ns while the comparator regenerates
+* breakpoints for 25 ns after each clock edge, where clkgen (7 to 17 ns), the switches, the comparator
+* and its latch switch ({rise_spacing} apart after a rising edge, {fall_spacing} after a falling one),
+* and 5 ns apart through the supply ramp, restart the step at a tenth of the gap, which the pacers on
+* sines alone did not do safely over 400 cycles; the latch pacer adds steps near 0.08 ns while the
+* comparator regenerates
 .option trtol={trtol} itl4={newton_limit} {options}
 
 * supply, references and input ramp together, since a pin above the supply forward-biases the switch wells
@@ -103,14 +107,16 @@ def clock_pacer(steps):
 def corner_pacers(steps, shift=0.0):
     """Breakpoints after every clock edge and through the supply ramp, written for this run.
 
-    shift moves the breakpoints of the clock edges later, so that a rerun takes other steps.
+    shift moves the breakpoints of the clock edges later by that fraction of their spacing, so that a rerun
+    takes other steps.
     """
     lines = []
-    if steps.edge_spacing:
-        lines.append(clock.corner_pacer("pace_rise", CLOCK_START * PERIOD - 2e-9 + shift, steps.window,
-                                        steps.edge_spacing, PERIOD))
-        lines.append(clock.corner_pacer("pace_fall", (CLOCK_START + 0.5) * PERIOD - 2e-9 + shift, steps.window,
-                                        steps.edge_spacing, PERIOD))
+    if steps.rise_spacing:
+        lines.append(clock.corner_pacer("pace_rise", CLOCK_START * PERIOD - 2e-9 + shift * steps.rise_spacing,
+                                        steps.window, steps.rise_spacing, PERIOD))
+    if steps.fall_spacing:
+        lines.append(clock.corner_pacer("pace_fall", (CLOCK_START + 0.5) * PERIOD - 2e-9 + shift * steps.fall_spacing,
+                                        steps.window, steps.fall_spacing, PERIOD))
     if steps.ramp_spacing:
         lines.append(clock.corner_pacer("pace_ramp", 1e-9, 10e-6, steps.ramp_spacing))
     return "\n".join(lines) or "* no breakpoint pacers"
@@ -128,7 +134,8 @@ def write_deck(folder, header, netlist, vdd, cycles, pins, short, steps, shift=0
                        step=f"{steps.step:g}", trtol=f"{steps.trtol:g}", newton_limit=steps.newton_limit,
                        clock_pacer=clock_pacer(steps), release_cycle=f"{CYCLE:g}",
                        corner_pacers=corner_pacers(steps, shift),
-                       latch_cycle=f"{steps.latch_cycle:g}", edge_spacing=f"{steps.edge_spacing * 1e9:g} ns",
+                       latch_cycle=f"{steps.latch_cycle:g}", rise_spacing=f"{steps.rise_spacing * 1e9:g} ns",
+                       fall_spacing=f"{steps.fall_spacing * 1e9:g} ns",
                        options=" ".join(steps.option),
                        stop=f"{(RESET_CYCLES + cycles) * PERIOD + TAIL:.9e}")
     path = folder / f"{name}.sp"
@@ -182,7 +189,8 @@ def main():
     parser.add_argument("--window", type=float, default=CLOCK_WINDOW, help="paced time after each clock edge, s")
     parser.add_argument("--cycle", type=float, default=0, help="period of a sine pacer after each clock edge, s; 0 for none")
     parser.add_argument("--latch-cycle", type=float, default=LATCH_CYCLE, help="period of the latch pacer's sine, s")
-    parser.add_argument("--edge-spacing", type=float, default=EDGE_SPACING, help="breakpoints after each clock edge, s")
+    parser.add_argument("--rise-spacing", type=float, default=RISE_SPACING, help="breakpoints after each rising edge, s")
+    parser.add_argument("--fall-spacing", type=float, default=FALL_SPACING, help="breakpoints after each falling edge, s")
     parser.add_argument("--ramp-spacing", type=float, default=RAMP_SPACING, help="breakpoints through the supply ramp, s")
     parser.add_argument("--trtol", type=float, default=TRTOL, help="truncation-error factor")
     parser.add_argument("--newton-limit", type=int, default=NEWTON_LIMIT, help="Newton iterations before a step is cut")
@@ -205,10 +213,11 @@ def main():
         if not numerical_stop(folder / "modulator.log"):
             print(error, file=sys.stderr)
             return 1
-        print(f"modulator: {error}; run again with the edge breakpoints shifted by half their spacing", file=sys.stderr)
+        print(f"modulator: {error}; run again with the edge breakpoints shifted by half their spacing",
+              file=sys.stderr)
         reruns = 1
         deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, arguments.cycles,
-                          arguments.pins, arguments.short, arguments, arguments.edge_spacing / 2, "modulator_rerun")
+                          arguments.pins, arguments.short, arguments, 0.5, "modulator_rerun")
         try:
             iterations = ngspice.run(deck, folder / "modulator_rerun.log")
         except ngspice.SimulationError as error:

@@ -75,7 +75,7 @@ The plan was reviewed before design work by reading and hand calculation. A seco
    * - L2
      - serious
      - clkgen held 194 of 453 transistors and the clock's typed corners forced about 1,000 time points a cycle, so one corner took 52 to 88 minutes of CPU.
-     - clkgen has 72 transistors. The clock is a pulse source, and pacers on nodes of their own (benches/pacer.spice) hold the step short where the logic and the comparator switch. The CPU target of 15 minutes a corner is not met (see the README and doc/design_failures.rst).
+     - clkgen has 72 transistors. The clock is a pulse source. Breakpoints for 25 ns after each clock edge (0.25 ns apart after a rising edge, 0.5 ns after a falling one) and a pacer on nodes of its own while the comparator regenerates (benches/pacer.spice) hold the step short where the logic and the comparator switch, and a run that stops with "timestep too small" goes once more with the breakpoints half a spacing later. The targets of 2,000 iterations a cycle and 15 minutes of CPU a corner are not met, (README, doc/design_failures.rst attempts 1 to 9, signoff/pending).
      - modulator bench, cpu_s and iterations_per_cycle at every corner, in the README
    * - L3
      - moderate
@@ -105,7 +105,7 @@ The plan was reviewed before design work by reading and hand calculation. A seco
    * - P2
      - serious
      - A smaller clkgen alone does not cut the time points that the forced steps set.
-     - Pacers whose sine limits the step by truncation error replace the breakpoints, at about two time points where a corner cost five.
+     - Pacers whose sine limits the step by truncation error cost about two time points where a breakpoint costs five, but alone they let Newton diverge about once in 300 cycles (attempts 2 to 5). The bench now places breakpoints without the sine, 0.25 ns apart after each rising edge and 0.5 ns after each falling one: 945 time points a cycle at typ against 1,351 with breakpoints 0.25 ns apart after both edges and the sine pacers.
      - modulator bench, iterations_per_cycle at every corner
    * - P3
      - moderate

@@ -94,8 +94,8 @@ def test_a_run_that_fails_otherwise_is_not_repeated(tmp_path, monkeypatch, capsy
     assert calls == ["modulator.sp"]
 
 
-def rise_delay(deck):
-    return float(re.search(r"(?m)^vpace_rise .*?td=(\S+)", deck.read_text(), re.S)[1])
+def pacer_delay(deck, name):
+    return float(re.search(rf"(?m)^vpace_{name} .*?td=(\S+)", deck.read_text(), re.S)[1])
 
 
 def test_a_stopped_run_is_run_again_with_shifted_breakpoints(tmp_path, monkeypatch, capsys):
@@ -103,8 +103,9 @@ def test_a_stopped_run_is_run_again_with_shifted_breakpoints(tmp_path, monkeypat
     assert status == 0
     assert calls == ["modulator.sp", "modulator_rerun.sp"]
     assert "reruns = 1" in capsys.readouterr().out
-    shift = rise_delay(tmp_path / "modulator_rerun.sp") - rise_delay(tmp_path / "modulator.sp")
-    assert shift == pytest.approx(modulator.EDGE_SPACING / 2)
+    for name, spacing in (("rise", modulator.RISE_SPACING), ("fall", modulator.FALL_SPACING)):
+        shift = pacer_delay(tmp_path / "modulator_rerun.sp", name) - pacer_delay(tmp_path / "modulator.sp", name)
+        assert shift == pytest.approx(spacing / 2)
 
 
 def test_a_run_that_goes_through_is_not_repeated(tmp_path, monkeypatch, capsys):

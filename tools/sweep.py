@@ -58,11 +58,13 @@ def dc_record(cases):
              "The modulator bench runs the whole circuit on transistors for 400 cycles after reset at each DC input and "
              "corner, against the ideal loop over the same cycles, with the extracted ota1 and every other block "
              "on its schematic. Made by ``make dc_sweep`` (tools/sweep.py), one run a case with the command "
-             "``signoff sim signoff/modulator.toml modulator --corner CORNER -D pins=INPUT``. A run that stopped "
-             "gives the last line its bench printed.", "",
+             "``signoff sim signoff/modulator.toml modulator --corner CORNER -D pins=INPUT``, unless the result "
+             "names another run of the same bench and deck (a file source.txt in the case's folder). A run that "
+             "stopped gives the last line its bench printed. Reruns counts the runs that the bench made again "
+             "after a numerical stop.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - corner", "     - input (of full scale)", "     - density", "     - ideal", "     - error",
-             "     - power (uW)", "     - CPU (s)", "     - iterations a cycle", "     - result"]
+             "     - power (uW)", "     - CPU (s)", "     - iterations a cycle", "     - reruns", "     - result"]
     wanted = ["density", "ideal_density", "density_error", "power_uw", "cpu_s", "iterations_per_cycle"]
     failed = 0
     for corner, pins in cases:
@@ -75,7 +77,10 @@ def dc_record(cases):
             text = log.read_text(errors="replace").splitlines() if log.exists() else []
             tail = [line for line in text if line.strip()][-1:]
             verdict = f"run failed: {tail[0][:160]}" if tail else "not run to the end"
-        cells = [f"{values[name]:.4g}" if name in values else "" for name in wanted]
+        source = dc_folder(corner, pins) / "source.txt"
+        if source.exists():
+            verdict += "; " + source.read_text().strip()
+        cells = [f"{values[name]:.4g}" if name in values else "" for name in wanted + ["reruns"]]
         lines += [f"   * - {corner}", f"     - {pins:+.2f}"] + [f"     - {cell}" for cell in cells] + [f"     - {verdict}"]
     return "\n".join(lines) + "\n", failed
 
