@@ -100,8 +100,8 @@ Whole circuit took 3,865 to 4,312 Newton iterations a cycle
    5. Attempt 3 with a limit of four Newton iterations a time point instead of ten, so that a retry starts from a less diverged guess: slow_cold ran past cycle 59, but the clean-clone CI run stopped at fast_hot in cycle 288, 7.5 ns after a rising edge, and the iterations doubled to about 4,700 a cycle.
    6. Breakpoints 0.25 ns apart for 25 ns after each rising edge and 5 ns apart through the supply ramp, with the sine pacers after the falling edges and in the latch (about 3,150 iterations a cycle at typ): the clean-clone CI run stopped at slow_hot 15 ns into the first phase 2 after rst, where the DAC switches and int1 takes its largest step.
    7. Breakpoints 0.25 ns apart for 25 ns after both clock edges, as the first cut had, and 5 ns apart through the supply ramp, with the sine pacers after each edge and in the latch: about 4,400 iterations a cycle at typ and 45 to 50 minutes of CPU a corner. The landing CI run of that commit failed after 4,482 s with the modulator configuration's spec check failed; the part of its log that was kept does not name the row. Its 400-cycle runs start about 15 minutes into CI and the bench's time-out was 60 minutes, so a time-out is the likely cause, but this was not confirmed.
-   8. Breakpoints 0.5 ns apart for 25 ns after both clock edges and no sine pacer there, with the latch pacer and the ramp breakpoints: 818 time points a cycle at typ against 1,351, and 2,395 to 2,531 iterations a cycle over 410 cycles (typ 2,137 s, slow_cold 2,182 s, slow_hot 2,014 s of CPU, on a machine loaded with about 20 other runs). Density error (0.0025), power (31.08, 22.11, 27.96 uW) and the virtual-ground levels are those of attempts 2, 3 and 7 to the printed digits. The fast_hot run stopped 7.5 ns after the rising edge that follows its last cycle, inside the 20 ns tail of the run, on a breakpoint, with every shorter retry failing. The run was then made to end 1 ns into that edge, before clkgen or the comparator respond, and a run that stops with "timestep too small" is run once more from the start with every edge breakpoint half a spacing later, which the bench prints as reruns = 1 (tests/test_modulator.py). With that, the clean-clone CI run of 13053ec ran the four corners without a stop (2,393 to 2,568 iterations a cycle, 2,180 to 2,307 s) and short_mode likewise, but runs of the DC sweep at typ stopped in the 96th cycle after reset at -0.2 of full scale and in the 170th at -0.45, 9.5 and 10 ns after a rising edge, again on breakpoints, where the comparator has fired and clkgen's new phase arrives. Their reruns ran past those points before they were ended to free the machine for CI. Three stops in about 4,400 cycles put the chance of a stop near one in four a 400-cycle run, and every stop of this control came after a rising edge.
-   9. Attempt 8 with breakpoints 0.25 ns apart after each rising edge, as attempt 7 and the first cut had there, and 0.5 ns apart after each falling edge: 945 time points a cycle at typ, 3,628 iterations a cycle over a 3-cycle run with the supply ramp. This is the bench's step control.
+   8. Breakpoints 0.5 ns apart for 25 ns after both clock edges and no sine pacer there, with the latch pacer and the ramp breakpoints: 818 time points a cycle at typ against 1,351, and 2,395 to 2,531 iterations a cycle over 410 cycles (typ 2,137 s, slow_cold 2,182 s, slow_hot 2,014 s of CPU, on a machine loaded with about 20 other runs). Density error (0.0025), power (31.08, 22.11, 27.96 uW) and the virtual-ground levels are those of attempts 2, 3 and 7 to the printed digits. The fast_hot run stopped 7.5 ns after the rising edge that follows its last cycle, inside the 20 ns tail of the run, on a breakpoint, with every shorter retry failing. The run was then made to end 1 ns into that edge, before clkgen or the comparator respond, and a run that stops with "timestep too small" is run once more from the start with every edge breakpoint half a spacing later, which the bench prints as reruns = 1 (tests/test_modulator.py). With that, the clean-clone CI run of 13053ec ran the four corners without a stop (2,393 to 2,568 iterations a cycle, 2,180 to 2,307 s) and short_mode likewise, but runs of the DC sweep at typ stopped 9.5 ns into the 97th cycle after reset at -0.2 of full scale and 10 ns into the 171st at -0.45, after the rising edge, again on breakpoints, where the comparator has fired and clkgen's new phase arrives. Their reruns ran past those points before they were ended to free the machine for CI. Three stops in about 4,400 cycles put the chance of a stop near one in four a 400-cycle run, and every stop of this control came after a rising edge.
+   9. Attempt 8 with breakpoints 0.25 ns apart after each rising edge, as attempt 7 and the first cut had there, and 0.5 ns apart after each falling edge: 945 time points a cycle at typ. The two typ cases that had stopped under attempt 8 ran past their stops (110 and 185 cycles, 3,045 and 2,992 iterations a cycle with the ramp). In the clean-clone CI run of b4587d2 the four modulator corners ran 410 cycles without a stop (2,961 to 3,103 iterations a cycle, 2,762 to 2,960 s), but short_mode at typ stopped 9.75 ns after the rising edge that starts its 44th cycle after reset, again on a breakpoint, and its rerun ran to the end. One stop in about 3,800 cycles of this control against three in about 4,400 of attempt 8 is too few to tell the two apart with confidence; attempt 9 costs about 25 % more CPU. This is the bench's step control, and the stop that remains possible is recorded in signoff/pending.
 
    A looser reltol of 1e-3 halved the iterations at typ but stopped at slow_cold and moved the fast_hot power from 45.2 to 55.0 uW, and 3e-4 stopped at fast_hot, so reltol stays at 1e-4. KLU gave no gain, because 89 % of the time is the evaluation of the PSP devices. A 13-cycle run at typ on an otherwise idle machine (``rusage all``) spent 111 of its 130 s loading the matrix, 2.0 ms an iteration for the 333 transistors, so 15 minutes of CPU a corner would allow about 1,100 iterations a cycle, fewer than any step control tried here that ran 400 cycles.
 

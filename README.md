@@ -15,12 +15,12 @@ Every block exists on transistors, and ota1 with its boosters and cmfb1 is drawn
 
 ## Results
 
-Figures come from ngspice 45 with the kit's PSP models, junction areas from the kit's own formula, the capacitance-only extraction of ota1 (its boosters and cmfb1 included) and the schematics of every other block. Unless a row says otherwise they were printed by the clean-clone CI run of commit 15ded2b (`bash .ci/run`, `signoff run` on both configurations), whose decks are those of the present benches. The corners are typ (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, 0 C), slow_hot (ss, 1.08 V, 70 C) and fast_hot (ff, 1.32 V, 70 C).
+Figures come from ngspice 45 with the kit's PSP models, junction areas from the kit's own formula, the capacitance-only extraction of ota1 (its boosters and cmfb1 included) and the schematics of every other block. Unless a row says otherwise they were printed by the clean-clone CI run of commit b4587d2 (`bash .ci/run` with an empty HOME, `signoff run` on both configurations), whose benches are the present ones. The corners are typ (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, 0 C), slow_hot (ss, 1.08 V, 70 C) and fast_hot (ff, 1.32 V, 70 C).
 
 | row | bench | limit | typ | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|---|
-| ota1_gain (modulator configuration) | ota1_gain | at least 80 dB | 87.1 dB | 88.2 dB (1) | 84.6 dB | 84.6 dB (1) |
-| ota1_gain_extracted (signoff/ota1.toml) | ota1_gain | at least 80 dB | 87.1 dB (1) | 88.2 dB (1) | 84.6 dB | 84.6 dB (4) |
+| ota1_gain (modulator configuration) | ota1_gain | at least 80 dB | 87.1 dB | 88.2 dB | 84.6 dB | 84.6 dB |
+| ota1_gain_extracted (signoff/ota1.toml) | ota1_gain | at least 80 dB | 87.1 dB | 88.2 dB | 84.6 dB | 84.6 dB |
 | int1_settle | int1_settle | at most 1500 ns | 562 ns | 711 ns | 655 ns | 450 ns |
 | pm_int1 | stb | at least 55 deg | 79.8 | 83.3 | 81.7 | 78.5 |
 | pm_int2 | stb | at least 55 deg | 79.7 | 85.4 | 82.1 | 78.3 |
@@ -40,43 +40,40 @@ Figures come from ngspice 45 with the kit's PSP models, junction areas from the 
 | clkgen_dac_overlap | clkgen | at most 0.1 V | 0.005 V | 0.004 V | 0.003 V | 0.006 V |
 | clkgen_rstc | clkgen | at least 1 ns | 4.9 ns | 9.2 ns | 8.9 ns | 3.2 ns |
 | clkgen_logic | clkgen | 0 | 0 | 0 | 0 | 0 |
-| function_typ, function (density error, 400 cycles at 0.3 of full scale) | modulator | at most 0.01 | 0.0025 (2) | 0.0025 | 0.0025 | 0.0025 (3) |
-| power | modulator | at most 50 uW at typ | 31.1 uW (2) | 22.1 uW | 28.0 uW | 45.2 uW (3) |
-| vg1_level, vg2_level | modulator | 0.25 to 0.35 V | 0.300, 0.299 V (2) | 0.299, 0.300 V | 0.300, 0.306 V | 0.301, 0.308 V (3) |
-| short_vg1_level | short_mode | 0.25 to 0.35 V | 0.299 V (5) | 0.299 V (5) | 0.300 V (5) | 0.300 V (5) |
+| function_typ, function (density error, 400 cycles at 0.3 of full scale) | modulator | at most 0.01 | 0.0025 | 0.0025 | 0.0025 | 0.0025 |
+| power | modulator | at most 50 uW at typ | 31.1 uW | 22.1 uW | 28.0 uW | 45.2 uW |
+| vg1_level, vg2_level | modulator | 0.25 to 0.35 V | 0.300, 0.303 V | 0.299, 0.300 V | 0.300, 0.306 V | 0.300, 0.309 V |
+| short_vg1_level | short_mode | 0.25 to 0.35 V | 0.300 V (1) | 0.299 V | 0.300 V | 0.300 V |
 
-(1) The CI run of 15ded2b printed no gain at slow_cold in the modulator configuration, because the bench's operating point failed on the extracted ota1. The bench now ramps its supply from zero. The clean-clone CI run of c1bf518 printed 87.1, 88.2, 84.6 and 84.6 dB in the modulator configuration, and the same stb, int1_settle, startup and offset figures as the run of 15ded2b. The other figures marked (1) come from `signoff sim signoff/modulator.toml ota1_gain --corner slow_cold,fast_hot` and `signoff sim signoff/ota1.toml ota1_gain --corner slow_cold,typ` on commit c1bf518 (fast_hot read 84.6 dB there).
+(1) short_mode at typ stopped with "timestep too small" 9.75 ns after the rising clock edge that starts its 44th cycle after reset, and its rerun with the edge breakpoints shifted by half their spacing ran to the end (reruns = 1). No other run of this CI run stopped.
 
-(4) `signoff sim signoff/ota1.toml ota1_gain --corner fast_hot` before the supply ramp was added to the bench.
+The clean-clone CI run of 13053ec (step-control attempt 8, breakpoints 0.5 ns apart after both edges) printed the same figures in every row to the digits shown, except a fast_hot density of 0.6500 against an ideal 0.6500 (error 0), where the present control reads 0.6475, and a short_vg1_level of 0.299 V at typ. Its modulator runs took 2,180 to 2,307 s (2,393 to 2,568 iterations a cycle).
 
-(5) The clean-clone CI run of c1bf518, with the present step control over 70 cycles (3,802 to 4,390 iterations a cycle, 576 to 663 s).
+Every phase margin is the lower of the phase 1 and phase 2 results. The booster margins on the schematic before drawing were 53.7 to 54.9 deg (booster_n) and 56.6 to 57.8 deg (booster_p) at the four corners; the drawn ota1 lowers booster_p's by about 5 deg. signoff/ota1.toml passes with zero DRC errors in the kit's deck, an LVS match, 24,616 um² and 918 fF of wiring. tools/kit_rules.py finds the farthest N+ point 10.6 um from a substrate tie and no wide line beside a neighbour within its rule. The offset before trim has a systematic part of about -1.2 mV at every corner.
 
-(2) From the modulator bench on the schematic of ota1 with the sine pacers of step-control attempt 2 (doc/design_failures.rst), `signoff sim signoff/modulator.toml modulator --corner typ`. The CI run of 15ded2b was ended before its typ run finished.
-
-(3) From the modulator bench on the schematic of ota1 with attempt 3, `signoff sim signoff/modulator.toml modulator --corner fast_hot`. In the CI run of 15ded2b (attempt 5) the fast_hot run stopped in cycle 288 with "timestep too small". The slow_cold and slow_hot figures are that CI run's.
-
-The whole-circuit figures were therefore made with earlier step controls than the present one (attempt 7, breakpoints after both clock edges), which no 400-cycle run had finished when this was written; the clean-clone CI run of the present commit gives them. Every phase margin is the lower of the phase 1 and phase 2 results. The booster margins on the schematic before drawing were 53.7 to 54.9 deg (booster_n) and 56.6 to 57.8 deg (booster_p) at the four corners; the drawn ota1 lowers booster_p's by about 5 deg. signoff/ota1.toml passes with zero DRC errors in the kit's deck, an LVS match, 24,616 um² and 918 fF of wiring. tools/kit_rules.py finds the farthest N+ point 10.6 um from a substrate tie and no wide line beside a neighbour within its rule. The offset before trim has a systematic part of about -1.2 mV at every corner.
-
-The trim steps are 1.52 to 1.77 mV at 0 C, where the plan asks for 1.5 mV, and grow with temperature as planned. The crossings of doc/crossings.rst meet every row except one numerical stop, and the DC sweep of doc/dc_sweep.rst has not been run to the end (both in signoff/pending).
+The trim steps are 1.52 to 1.77 mV at 0 C, where the plan asks for 1.5 mV, and grow with temperature as planned. The crossings of doc/crossings.rst meet every row. The DC sweep of doc/dc_sweep.rst ran part of its cases with the present bench; the rest are in signoff/pending.
 
 ## Simulation time
 
-Every transistor-level bench drives clk from a pulse source with 5 ns edges. The kit's MOS model is compiled Verilog-A without Newton limiting, so a time step of half a nanosecond or more across a logic edge can diverge, and ngspice then retries every shorter step from the diverged guess. Pacers on nodes of their own hold the step short where the logic switches (benches/pacer.spice): a sine on a capacitor limits the step through its truncation error for 25 ns after each clock edge (about 0.2 ns) and while the comparator regenerates (about 0.08 ns). The whole-circuit bench also places breakpoints 0.25 ns apart for 25 ns after each clock edge and 5 ns apart through the supply ramp, because the sine pacers alone let Newton diverge about once in 300 cycles where the logic and the comparator switch. doc/design_failures.rst records the seven attempts.
+Every transistor-level bench drives clk from a pulse source with 5 ns edges. The kit's MOS model is compiled Verilog-A without Newton limiting, and ngspice starts every retry of a failed step from the last, diverged Newton iterate (its OSDI load evaluates the devices at that iterate, and no predictor brings back the last accepted point), so one diverged step ends a run with "timestep too small". The benches therefore hold the step short where the logic switches. The whole-circuit bench (benches/modulator.py) places breakpoints for 25 ns after each clock edge, 0.25 ns apart after a rising edge and 0.5 ns apart after a falling one, and 5 ns apart through the supply ramp; ngspice restarts its step at a tenth of the gap after each. A pacer on nodes of its own (benches/pacer.spice) runs a sine while the comparator regenerates, and the run ends 1 ns into the clock edge after its last cycle. Every stop seen with this kind of control came 7.5 to 10 ns after a rising edge, on a breakpoint, where the comparator has fired and clkgen's new phase arrives, and a run with other steps went through the same place. So a run that stops with "timestep too small" is run once more from the start with every edge breakpoint half a spacing later, and prints reruns = 1. The other transistor benches use sine pacers after each edge. doc/design_failures.rst records the nine attempts.
 
-clkgen now has 72 transistors (194 before), and the whole circuit 333. 89 % of the CPU time is the evaluation of the PSP devices, about 1.3 ms an iteration.
+clkgen has 72 transistors (194 before), and the whole circuit 333. In a 13-cycle run at typ on an otherwise idle machine 111 of 130 s went to loading the matrix, which is the evaluation of the PSP devices: 2.0 ms an iteration.
 
 | run | step control | CPU seconds | Newton iterations a cycle |
 |---|---|---|---|
 | first cut, typ, 13 cycles | typed clock corners 0.25 ns apart for 25 ns | about 120 | 3,470 |
 | typ, 13 cycles | attempt 1, breakpoints 0.5 ns apart for 15 ns | 31 | 1,388 |
 | typ, 410 cycles, schematic ota1 | attempt 2, sine pacers | 1,287 | 1,854 |
-| slow_hot, 410 cycles, schematic ota1 | attempt 3, sine and latch pacers | 1,338 | 2,134 |
-| fast_hot, 410 cycles, schematic ota1 | attempt 3 | 1,433 | 2,319 |
-| slow_cold, 410 cycles, clean-clone CI | attempt 5 | 2,019 | 2,232 |
-| slow_hot, 410 cycles, clean-clone CI | attempt 5 | 1,969 | 2,133 |
-| typ, 11 cycles | attempt 7, the present one | 102 | 4,424 |
+| slow_hot, fast_hot, 410 cycles, schematic ota1 | attempt 3, sine and latch pacers | 1,338, 1,433 | 2,134, 2,319 |
+| slow_cold, slow_hot, 410 cycles, clean-clone CI | attempt 5 | 2,019, 1,969 | 2,232, 2,133 |
+| typ, 13 cycles, idle machine | attempt 7, breakpoints 0.25 ns apart and sine pacers | 130 | 4,312 |
+| four corners, 410 cycles, clean-clone CI of 13053ec | attempt 8, breakpoints 0.5 ns apart | 2,180 to 2,307 | 2,393 to 2,568 |
+| four corners, 410 cycles, clean-clone CI of b4587d2 | attempt 9, the present one | 2,762 to 2,960 | 2,961 to 3,103 |
+| four corners, 70 cycles (short_mode), clean-clone CI of b4587d2 | attempt 9 | 561 to 932 (typ ran twice) | 3,120 to 3,682 |
 
-Each run is one ngspice thread on a machine loaded with 6 to 12 other runs, which inflates the CPU time. The present step control costs about 4,400 iterations a cycle, so the modulator bench takes about 45 minutes of CPU a corner, against the targets of 2,000 iterations and 15 minutes (signoff/pending). In the clean-clone CI run of c1bf518 short_mode took 576 to 663 s a corner with the present step control, and in the run of 15ded2b each offset sample 32 to 46 s (mean 34 to 41 s at the four corners; 36 to 55 s in the run of c1bf518, with the whole-circuit runs beside it). Single runs with `signoff sim` at typ took 71 s for stb, 15 s for clkgen at fast_hot, 36 s for ota1_gain at fast_hot, and 348 s for int1_settle, startup and ota1_gain together. The whole of CI therefore needs about 300 CPU-minutes, above the 200 planned, and about an hour on 8 cores.
+Iterations a cycle count the supply ramp and the ten reset cycles with the cycles after reset, so short runs read higher. The present control costs about 3,000 iterations a cycle and 46 to 49 minutes of CPU a corner, against the targets of 2,000 iterations and 15 minutes (signoff/pending); at 2.0 ms an iteration, 15 minutes would allow about 1,100 iterations a cycle.
+
+In the clean-clone CI run of b4587d2 (one ngspice thread a run, four runs of the DC sweep beside it) the benches took: modulator 2,762 to 2,960 s a corner, short_mode 561 to 932 s, offset 33.5 to 50.2 s a sample (mean 38.0 to 42.3 s at the four corners, 3,157 s for the 80), int1_settle 424 to 444 s, startup 252 to 397 s, stb 184 to 361 s, ota1_gain 93 to 103 s and clkgen 15 to 22 s a corner (wall time of each run for the decks). In the run of 13053ec, without other runs beside it, an offset sample took 30.5 to 42.1 s (mean 33.6 to 39.0 s). The whole of CI took 20,514 s of CPU (342 minutes) and 73 minutes on 8 cores, against the 200 CPU-minutes planned; the run of 13053ec took 16,335 s (272 minutes) and 53 minutes.
 
 ## Use
 
@@ -87,7 +84,7 @@ Set-up on a fresh machine needs ngspice 45 with OSDI, xschem, Magic, netgen and 
 | `make` | builds the netlists and runs the whole circuit at typical, printing its ones density and power |
 | `make layout` | draws ota1 in Magic and writes build/layout/ota1.gds |
 | `make test` | what CI runs: builds every netlist and the layout, runs the tests in tests/, measures LU.b and the wide-line spaces on the ota1 GDS (tools/kit_rules.py), then runs `signoff run` on each configuration in signoff/ side by side and prints each report whole, signoff/modulator.toml first |
-| `make dc_sweep` | the whole circuit at five DC inputs from -0.45 to +0.45 of full scale at every corner, recorded in doc/dc_sweep.rst (about 15 CPU-hours) |
+| `make dc_sweep` | the whole circuit at five DC inputs from -0.45 to +0.45 of full scale at every corner, recorded in doc/dc_sweep.rst (about 16 CPU-hours) |
 | `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives (crossings/crossings.toml), recorded in doc/crossings.rst |
 
 `.ci/run` installs what CI needs and calls `make test`. Each configuration's report ends in its own verdict line.
