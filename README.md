@@ -51,7 +51,7 @@ The clean-clone CI run of 13053ec (step-control attempt 8, breakpoints 0.5 ns ap
 
 Every phase margin is the lower of the phase 1 and phase 2 results. The booster margins on the schematic before drawing were 53.7 to 54.9 deg (booster_n) and 56.6 to 57.8 deg (booster_p) at the four corners; the drawn ota1 lowers booster_p's by about 5 deg. signoff/ota1.toml passes with zero DRC errors in the kit's deck, an LVS match, 24,616 um² and 918 fF of wiring. tools/kit_rules.py finds the farthest N+ point 10.6 um from a substrate tie and no wide line beside a neighbour within its rule. The offset before trim has a systematic part of about -1.2 mV at every corner.
 
-The trim steps are 1.52 to 1.77 mV at 0 C, where the plan asks for 1.5 mV, and grow with temperature as planned. The crossings of doc/crossings.rst meet every row. The DC sweep of doc/dc_sweep.rst ran part of its cases with the present bench; the rest are in signoff/pending.
+The trim steps are 1.52 to 1.77 mV at 0 C, where the plan asks for 1.5 mV, and grow with temperature as planned. The crossings of doc/crossings.rst meet every row. The DC sweep of doc/dc_sweep.rst has run 16 of its 20 cases with the present bench, all five inputs at typ among them: every density is within 0.0025 of the ideal loop's, power moves by under 0.02 uW with the input, and no run stopped. The four cases not yet run are in signoff/pending.
 
 ## Simulation time
 
