@@ -25,7 +25,7 @@ The plan was reviewed before design work by reading and hand calculation. A seco
    * - R3
      - serious
      - A long non-overlap delay chain of kit cells makes the whole circuit too slow to simulate for 400 cycles inside the CI time.
-     - The non-overlap gap is about 2 ns at fast_hot and clkgen is kept small. The whole circuit was timed over 30 cycles at fast_hot (214 s) and slow_cold (218 s) before the CI plan was fixed, and takes 3143 s for 410 cycles at typ (3575 s at fast_hot with the tighter truncation-error bound that the bench now sets). The finding holds: one corner of the modulator bench takes about an hour, so a CI run takes more than an hour on 8 cores, against the plan's 30 minutes. The bench's time limit is set to 100 minutes.
+     - The non-overlap gap is about 2 ns at fast_hot and clkgen is kept small. The whole circuit was timed over 30 cycles at fast_hot (214 s) and slow_cold (218 s) before the CI plan was fixed, and takes 3143 s for 410 cycles at typ (3575 s at fast_hot with the tighter truncation-error bound that the bench now sets). The finding holds: with clkgen at 72 transistors and the present step control one corner of the modulator bench takes 46 to 49 minutes of CPU, and the clean-clone CI run of b4587d2 took 73 minutes on 8 cores, against the plan's 30 minutes. The bench's time limit is 100 minutes.
      - modulator bench, cpu_s and iterations_per_cycle at every corner, recorded in the README
    * - R4
      - moderate
