@@ -199,30 +199,22 @@ def main():
     loop_input = 0.0 if arguments.short else arguments.pins
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, arguments.cycles,
-                      arguments.pins, arguments.short, arguments)
-
-    # Newton diverges at about one clock edge in a thousand, where clkgen and the comparator switch together,
-    # and a diverged step depends on the steps before it rather than on the circuit's state (doc/design_failures.rst,
-    # attempt 8); a run that stops is run once more from the start with every edge breakpoint half a spacing later,
-    # and the figures say that it was
-    reruns = 0
-    try:
-        iterations = ngspice.run(deck, folder / "modulator.log")
-    except ngspice.SimulationError as error:
-        if not numerical_stop(folder / "modulator.log"):
-            print(error, file=sys.stderr)
-            return 1
-        print(f"modulator: {error}; run again with the edge breakpoints shifted by half their spacing",
-              file=sys.stderr)
-        reruns = 1
+    # Newton can diverge 7.5 to 10 ns after a rising clock edge, where the comparator has fired and clkgen's new
+    # phase arrives, and a diverged step depends on the steps before it rather than on the circuit's state
+    # (doc/design_failures.rst, attempts 8 and 9); a run that stops is run once more from the start with every
+    # edge breakpoint half a spacing later, and the figures say that it was
+    for reruns, (shift, name) in enumerate(((0.0, "modulator"), (0.5, "modulator_rerun"))):
         deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, arguments.cycles,
-                          arguments.pins, arguments.short, arguments, 0.5, "modulator_rerun")
+                          arguments.pins, arguments.short, arguments, shift, name)
         try:
-            iterations = ngspice.run(deck, folder / "modulator_rerun.log")
+            iterations = ngspice.run(deck, folder / f"{name}.log")
+            break
         except ngspice.SimulationError as error:
-            print(error, file=sys.stderr)
-            return 1
+            if reruns or not numerical_stop(folder / f"{name}.log"):
+                print(error, file=sys.stderr)
+                return 1
+            print(f"modulator: {error}; run again with the edge breakpoints shifted by half their spacing",
+                  file=sys.stderr)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     try:
