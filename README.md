@@ -87,7 +87,7 @@ Set-up on a fresh machine needs ngspice 45 with OSDI, xschem, Magic, netgen and 
 | `make dc_sweep` | the whole circuit at five DC inputs from -0.45 to +0.45 of full scale at every corner, recorded in doc/dc_sweep.rst (about 16 CPU-hours) |
 | `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives (crossings/crossings.toml), recorded in doc/crossings.rst |
 
-`.ci/run` installs what CI needs and calls `make test`. Each configuration's report ends in its own verdict line.
+`.ci/run` installs what CI needs and calls `make test`. Each configuration's report ends in its own verdict line. In the clean-clone CI run of b4587d2 (exit 0) they were `SIGNOFF OPEN modulator (not signed off)`, with only the rows of signoff/pending open, and then, as the last line, `SIGNOFF PASS ota1`. The modulator configuration is therefore not signed off until the pending rows are built and met.
 
 ## Files
 
