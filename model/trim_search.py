@@ -9,7 +9,7 @@ SETTLE_CYCLES = 16
 COUNT_CYCLES = 4096
 
 
-def search(offset_at, settle=SETTLE_CYCLES, length=COUNT_CYCLES, first_bit=0):
+def search(offset_at, settle=SETTLE_CYCLES, length=COUNT_CYCLES, first_bit=0, loop=None):
     """Trim code that the search keeps, and every (code, count) that it made, in order.
 
     offset_at(code) is the input-referred offset at a trim code as a fraction of full scale. short is
@@ -18,8 +18,13 @@ def search(offset_at, settle=SETTLE_CYCLES, length=COUNT_CYCLES, first_bit=0):
     more count at the code above the result follows, and the nearer of the two counts to half is kept.
     When no bit was kept, 00001 was the last trial, so that count goes to 00000 instead. At 11111
     there is no code above, and the search ends after five counts.
+
+    loop, when given, is run in place of a fresh ideal loop, so that a bench can add noise of its own.
+    It must come straight from reset, with an offset attribute and run(x, cycles) as in ideal_loop.Loop,
+    and its own first bit then stands for first_bit.
     """
-    loop = ideal_loop.Loop(first_bit=first_bit)
+    if loop is None:
+        loop = ideal_loop.Loop(first_bit=first_bit)
     middle = length // 2
     counts = []
 

@@ -102,3 +102,11 @@ def test_fullscale_pins_find_the_same_code():
         assert trim(raw, step, carry)(trim_search.START_CODE) * FULL_SCALE == pytest.approx(case[name] * 1e-3)
         found.add(residual(raw, step, carry)[0])
     assert len(found) == 1
+
+
+def test_search_runs_a_given_loop():
+    offset_at = trim(4.1e-3, 1.65e-3)
+    assert trim_search.search(offset_at, loop=ideal_loop.Loop()) == trim_search.search(offset_at)
+    loop = ideal_loop.Loop(first_bit=1)
+    assert trim_search.search(offset_at, loop=loop) == trim_search.search(offset_at, first_bit=1)
+    assert loop.s1 != 0.0
