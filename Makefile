@@ -9,7 +9,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set u
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 8
 
-.PHONY: all netlists test clean dc_sweep crossings
+.PHONY: all netlists test clean dc_sweep crossings sndr_sweep
 
 # whole circuit at typical: ones density and power
 all: netlists
@@ -38,6 +38,16 @@ dc_sweep: netlists
 
 crossings: netlists
 	python3 tools/sweep.py crossings --jobs $(JOBS)
+
+# SNDR against input level on the model, at typical and at the worst corner of the sndr row
+SNDR_CORNERS := typ fast_hot
+sndr_sweep: netlists
+	@mkdir -p build/sndr_sweep
+	@status=0; for corner in $(SNDR_CORNERS); do \
+	signoff sim signoff/modulator.toml model_sndr --corner $$corner -j 1 --out build/sndr_sweep/$$corner \
+	-D sndr_options=--levels=-80:0:2.5 > build/sndr_sweep/$$corner.log 2>&1; done; \
+	python3 model/sndr_record.py --command "make sndr_sweep" $(foreach corner,$(SNDR_CORNERS),$(corner)=build/sndr_sweep/$(corner)) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

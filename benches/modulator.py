@@ -10,7 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import clock, ngspice  # noqa: E402
 from benches.bitstream import Integral, WaveformError, read_wrdata, sample_bits  # noqa: E402
-from model import ideal_loop  # noqa: E402
+from model import blocks, ideal_loop  # noqa: E402
+from model import modulator as loop_model  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1 / 256e3
@@ -175,6 +176,17 @@ def figures(waves, vdd, cycles, loop_input):
     }
 
 
+def model_figures(folder, header, netlist, vdd, celsius, cycles, loop_input, density):
+    """The model over the same cycles from reset, with its parameters from block simulations at this corner."""
+    corner = blocks.simulate(folder / "blocks", header, netlist, vdd, celsius)
+    bits = (folder / "bits.txt").read_text().strip()
+    if len(bits) != cycles or set(bits) - {"0", "1"}:
+        raise blocks.BlockError("bits.txt does not hold one bit for each cycle")
+    loop = loop_model.Modulator(corner, first_bit=int(bits[0]))
+    model_density = loop.density(loop_input, cycles)
+    return {"model_density": model_density, "model_difference": abs(model_density - density)}
+
+
 def numerical_stop(log):
     """Whether ngspice gave up for a step too small, the only failure that a rerun with other steps can mend."""
     return log.exists() and "imestep too small" in log.read_text(errors="replace")
@@ -225,6 +237,17 @@ def main():
     values["cpu_s"] = cpu.ru_utime + cpu.ru_stime
     values["iterations_per_cycle"] = iterations / (RESET_CYCLES + arguments.cycles)
     values["reruns"] = reruns
+
+    # the model runs after the transistors, so its block simulations never delay a stop of the main run
+    try:
+        values.update(model_figures(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd,
+                                    float(os.environ["SIGNOFF_TEMP"]), arguments.cycles, loop_input,
+                                    values["density"]))
+    except blocks.BlockError as error:
+        print(f"modulator: model: {error}", file=sys.stderr)
+        return 1
+    total = resource.getrusage(resource.RUSAGE_CHILDREN)
+    values["model_cpu_s"] = total.ru_utime + total.ru_stime - values["cpu_s"]
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -1,5 +1,6 @@
 import re
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -63,10 +64,24 @@ def test_a_run_that_ends_early_fails(tmp_path):
         modulator.figures(path, 1.2, 10, 0.3)
 
 
-def run_bench(tmp_path, monkeypatch, outcomes):
-    """main() with ngspice replaced: each call writes a run of the ideal loop ("ran") or fails with that log text."""
+def typical_corner():
+    return modulator.blocks.read_corner(Path(__file__).resolve().parent / "cases" / "model_corner_typ.toml")
+
+
+def run_bench(tmp_path, monkeypatch, outcomes, blocks_fail=False):
+    """main() with ngspice replaced: each call writes a run of the ideal loop ("ran") or fails with that log text.
+
+    The model's block simulations are replaced by the typical parameters of tests/cases, or fail if asked.
+    """
     bits = ideal_loop.bits(0.3, 3)
     calls = []
+
+    def simulate(folder, header, netlist, vdd, celsius):
+        if blocks_fail:
+            raise modulator.blocks.BlockError("int1_held.sp: Error: no such vector")
+        return typical_corner()
+
+    monkeypatch.setattr(modulator.blocks, "simulate", simulate)
 
     def run(deck, log):
         calls.append(deck.name)
@@ -79,7 +94,7 @@ def run_bench(tmp_path, monkeypatch, outcomes):
 
     monkeypatch.setattr(modulator.ngspice, "run", run)
     for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_HEADER", "header.spice"),
-                        ("SIGNOFF_NETLIST", "cells.spice")):
+                        ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_TEMP", "27")):
         monkeypatch.setenv(name, value)
     monkeypatch.setattr(sys, "argv", ["modulator.py", "--cycles", "3"])
     return modulator.main(), calls
@@ -120,3 +135,39 @@ def test_a_rerun_that_stops_fails(tmp_path, monkeypatch, capsys):
     assert status == 1
     assert len(calls) == 2
     assert "density" not in capsys.readouterr().out
+
+
+def test_the_model_runs_after_the_transistors_and_agrees(tmp_path, monkeypatch, capsys):
+    status, _ = run_bench(tmp_path, monkeypatch, ["ran"])
+    out = capsys.readouterr().out
+    assert status == 0
+    # three cycles leave the model at most one bit away
+    difference = float(re.search(r"(?m)^model_difference = (\S+)$", out)[1])
+    assert difference <= 1 / 3 + 1e-9
+    assert re.search(r"(?m)^model_density = ", out)
+
+
+def test_a_failed_block_simulation_fails_the_bench(tmp_path, monkeypatch, capsys):
+    status, _ = run_bench(tmp_path, monkeypatch, ["ran"], blocks_fail=True)
+    assert status == 1
+    assert "model_difference" not in capsys.readouterr().out
+
+
+def test_the_model_over_400_cycles_agrees_with_the_ideal_loop(tmp_path):
+    bits = ideal_loop.bits(0.3, 400)
+    (tmp_path / "bits.txt").write_text("".join(map(str, bits)) + "\n")
+    corner = typical_corner()
+    original = modulator.blocks.simulate
+    try:
+        modulator.blocks.simulate = lambda *arguments: corner
+        values = modulator.model_figures(tmp_path, "header", "netlist", 1.2, 27, 400, 0.3, sum(bits) / 400)
+    finally:
+        modulator.blocks.simulate = original
+    assert values["model_difference"] <= 0.01
+
+
+def test_bits_that_do_not_match_the_cycles_fail(tmp_path, monkeypatch):
+    (tmp_path / "bits.txt").write_text("0110\n")
+    monkeypatch.setattr(modulator.blocks, "simulate", lambda *arguments: typical_corner())
+    with pytest.raises(modulator.blocks.BlockError):
+        modulator.model_figures(tmp_path, "header", "netlist", 1.2, 27, 5, 0.3, 0.6)
