@@ -88,14 +88,14 @@ The modulator bench runs the whole circuit on transistors for 400 cycles after r
      - within 0.01
    * - slow_cold
      - +0.10
-     - 
-     - 
-     - 
-     - 
-     - 
-     - 
-     - 
-     - not run to the end
+     - 0.5475
+     - 0.55
+     - 0.0025
+     - 22.11
+     - 2369
+     - 3098
+     - 0
+     - within 0.01
    * - slow_cold
      - +0.30
      - 0.6475
@@ -128,24 +128,24 @@ The modulator bench runs the whole circuit on transistors for 400 cycles after r
      - within 0.01
    * - slow_hot
      - -0.20
-     - 
-     - 
-     - 
-     - 
-     - 
-     - 
-     - 
-     - not run to the end
+     - 0.4
+     - 0.4
+     - 0
+     - 27.96
+     - 4359
+     - 3139
+     - 1
+     - within 0.01
    * - slow_hot
      - +0.10
-     - 
-     - 
-     - 
-     - 
-     - 
-     - 
-     - 
-     - not run to the end
+     - 0.55
+     - 0.55
+     - 0
+     - 27.96
+     - 2253
+     - 2981
+     - 0
+     - within 0.01
    * - slow_hot
      - +0.30
      - 0.6475
@@ -188,14 +188,14 @@ The modulator bench runs the whole circuit on transistors for 400 cycles after r
      - within 0.01
    * - fast_hot
      - +0.10
-     - 
-     - 
-     - 
-     - 
-     - 
-     - 
-     - 
-     - not run to the end
+     - 0.5475
+     - 0.55
+     - 0.0025
+     - 45.2
+     - 2315
+     - 3055
+     - 0
+     - within 0.01
    * - fast_hot
      - +0.30
      - 0.6475
