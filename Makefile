@@ -9,7 +9,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set u
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 8
 
-.PHONY: all netlists test clean dc_sweep crossings sndr_sweep
+.PHONY: all netlists test clean dc_sweep crossings sndr_sweep datasheet
 
 # whole circuit at typical: ones density and power
 all: netlists
@@ -48,6 +48,11 @@ sndr_sweep: netlists
 	-D sndr_options=--levels=-80:0:2.5 > build/sndr_sweep/$$corner.log 2>&1; done; \
 	python3 model/sndr_record.py --command "make sndr_sweep" $(foreach corner,$(SNDR_CORNERS),$(corner)=build/sndr_sweep/$(corner)) || status=1; \
 	exit $$status
+
+# plots of doc/datasheet.rst from a signoff run of signoff/modulator.toml and the SNDR sweep
+RUN ?= build/signoff/modulator/spec
+datasheet: layout
+	python3 tools/datasheet_plots.py $(RUN) --sweep build/sndr_sweep --gds build/layout/ota1.gds --out doc
 
 clean:
 	rm -rf build

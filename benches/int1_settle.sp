@@ -62,6 +62,8 @@ let hold = 40e-6
 let stop = 10.5*period + hold
 tran 2n $&stop
 let s1 = v(s1p) - v(s1n)
+* waveform for the datasheet's settling plot
+wrdata int1_settle_waves.txt s1 v(p2)
 
 * edges of the held phase 2
 let final_begin = stop - 2e-6

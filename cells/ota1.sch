@@ -72,15 +72,17 @@ C {lab_pin.sym} 340 320 0 0 {name=l26 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 380 290 0 1 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 320 0 1 {name=l28 sig_type=std_logic lab=vdd}
 T {5 uA tail} 420 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 320 0 0 {name=M1 l=3u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 320 0 0 {name=M1 l=3u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 350 0 1 {name=l29 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 700 320 0 0 {name=l30 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 740 290 0 1 {name=l31 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 740 320 0 1 {name=l32 sig_type=std_logic lab=tail}
-T {240 um2: flicker} 780 360 0 0 0.2 0.2 {}
+T {360 um2: flicker} 780 360 0 0 0.2 0.2 {}
+T {no wider: its drains load the folding} 780 420 0 0 0.2 0.2 {}
+T {node and cut booster_n's margin} 780 440 0 0 0.2 0.2 {}
 T {weak inversion for gm/Id} 780 380 0 0 0.2 0.2 {}
 T {body on source: tail headroom} 780 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 320 0 0 {name=M2 l=3u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 320 0 0 {name=M2 l=3u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 350 0 1 {name=l33 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 1060 320 0 0 {name=l34 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1100 290 0 1 {name=l35 sig_type=std_logic lab=tail}
@@ -123,24 +125,26 @@ C {lab_pin.sym} 1100 670 0 1 {name=l57 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1060 640 0 0 {name=l58 sig_type=std_logic lab=gpn}
 C {lab_pin.sym} 1100 610 0 1 {name=l59 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1100 640 0 1 {name=l60 sig_type=std_logic lab=sn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 640 0 0 {name=M9 l=3u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 640 0 0 {name=M9 l=6u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 670 0 1 {name=l61 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1420 640 0 0 {name=l62 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1460 610 0 1 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1460 640 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {fixed 1.0 uA of 2.5 uA} 1500 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 640 0 0 {name=M10 l=3u w=18u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fixed 1.0 uA of 2.5 uA; 6 um long} 1500 680 0 0 0.2 0.2 {}
+T {at the same width, so their flicker} 1500 700 0 0 0.2 0.2 {}
+T {input-referred is a quarter} 1500 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 640 0 0 {name=M10 l=6u w=18u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 670 0 1 {name=l65 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1780 640 0 0 {name=l66 sig_type=std_logic lab=ctrl}
 C {lab_pin.sym} 1820 610 0 1 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 640 0 1 {name=l68 sig_type=std_logic lab=vdd}
 T {1.5 uA driven by cmfb1} 1860 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=M11 l=3u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=M11 l=6u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 990 0 1 {name=l69 sig_type=std_logic lab=sn}
 C {lab_pin.sym} -20 960 0 0 {name=l70 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 930 0 1 {name=l71 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 960 0 1 {name=l72 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 960 0 0 {name=M12 l=3u w=18u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 960 0 0 {name=M12 l=6u w=18u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 990 0 1 {name=l73 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 340 960 0 0 {name=l74 sig_type=std_logic lab=ctrl}
 C {lab_pin.sym} 380 930 0 1 {name=l75 sig_type=std_logic lab=vdd}

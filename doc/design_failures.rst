@@ -129,6 +129,23 @@ Devices silently missing
 Unequal wire loads on the folding nodes
    Riser columns at the block edges gave foldp 98 fF against foldn 61 fF, with 12.7 fF between them. Risers now sit in the free column nearest their pins, n-side nets try the mirror of their partner first, and partner tracks never run side by side, which gives 54 and 62 fF with no direct coupling.
 
+Noise and the model
+-------------------
+
+SNDR of 76.7 to 78.4 dB in the model
+   The first run of model_sndr (extracted ota1) gave 77.55 dB at typ, 78.42 dB at slow_cold, 77.21 dB at slow_hot and 76.73 dB at fast_hot at -6 dBFS, against 78 dB. ota1's flicker and its thermal noise sampled in phase 2 each came out about three times their shares of the plan's budget (2.41e-10 and 1.13e-10 V² at typ against 0.80e-10 and 0.37e-10). The flicker generators of the held noise deck at 1 kHz (schematic ota1, typ) put 42 % of the flicker in the PMOS output-branch sources M9 to M12 (3 um long), 22 % in the input pair, 19 % in the NMOS sinks and most of the rest in the booster_n input pairs. The sampled thermal noise is the white level over a noise bandwidth of 1/(4 tau), and tau was 46 to 59 ns, where the plan assumed 82 ns.
+
+   1. Sources M9 to M12 at twice the length and width, sinks M3 and M4 at 120u/16u with their mirror (MB3, MB5 and the booster_p tail) scaled alike, input pair at 160u and then 120u: 78.9 dB at typ but 77.8 dB at fast_hot (first fit of the noise, see below), and pm_boost_n2 fell to 44.8 deg at fast_hot with the 160u pair. Not taken.
+   2. Sources at twice the length and width and the input pair at 120u/3u, sinks as before: 78.05 dB at fast_hot and 78.80 dB at typ, but pm_boost_p2 fell to 44.95 deg at fast_hot, because the wider sources load the node that booster_p holds. Not taken.
+   3. Sources at twice the length with the same width (W/L halved, so their flicker referred to the input falls to a quarter with twice the area) and the input pair at 120u/3u: every booster margin at least 50 deg at fast_hot and ota1_gain 88.5 dB at slow_cold, but 78.02 dB at fast_hot.
+   4. Attempt 3 with a cap_cmim of 1 pF or 2 pF on each output of the first integrator, which narrows the band of the sampled OTA noise: 78.33 dB and 78.62 dB at fast_hot. With 2 pF int1_settle reads 1143 ns at slow_cold against 1500 ns and the fast_hot margins stay at 50.0 to 54.6 deg (booster loops). This is the design.
+
+Flicker read from the total noise of the held deck
+   The model first fitted S_w (1 + f_c / f) to the whole input-referred noise of the held deck from 1 kHz up. The held deck leaves the virtual ground floating, so the gate tunnelling current of the input pair integrates on it as a 1/f² part (22 % of the noise at 1 kHz at typ), which the switched circuit, recharging that node every cycle, never shows, and which the fit read as flicker (2.41e-10 against 2.14e-10 V² at typ). The deck now writes every device's noise generators, flicker is the sum of the flicker generators, and the white level is what remains above 100 kHz once flicker and gate tunnelling are taken out.
+
+Settling time constant read from the booster tail (slow_hot)
+   The time constant was fitted to the error between 3 % and 0.03 % of the step. In attempt 1 a slow tail of the booster loops held the error near 1 % for several hundred nanoseconds at slow_hot, and the fit read 148 ns where the main pole gives about 89 ns, which made the sampled thermal noise look smaller than it is. The fit now uses the error between 10 % and 1 %.
+
 Offset bench
 ------------
 

@@ -1,6 +1,6 @@
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout picture
+.PHONY: layout
 
 layout: build/layout/ota1.gds
 
@@ -12,8 +12,3 @@ build/layout/ota1.gds: layout/ota1.tcl layout/extblock.py build/cells/ota1.spice
 	$(MAGIC) layout/ota1.tcl > build/layout/ota1.log 2>&1 || { tail -20 build/layout/ota1.log; exit 1; }
 	klayout -zz -rd gds=$@ -r layout/extblock.py
 	@grep '^ota1:' build/layout/ota1.log
-
-picture: layout/ota1.png
-
-layout/ota1.png: build/layout/ota1.gds layout/picture.py
-	klayout -zz -rd gds=$< -rd png=$@ -r layout/picture.py

@@ -6,18 +6,18 @@ set size {
     MB4  {pmos 12 3 2}
     MB5  {nmos 10 8 1}
     MT   {pmos 60 3 10}
-    M1   {pmos 80 3 8}
-    M2   {pmos 80 3 8}
+    M1   {pmos 120 3 12}
+    M2   {pmos 120 3 12}
     M3   {nmos 60 8 6}
     M4   {nmos 60 8 6}
     M5   {nmos 10 2 1}
     M6   {nmos 10 2 1}
     M7   {pmos 40 0.5 4}
     M8   {pmos 40 0.5 4}
-    M9   {pmos 12 3 2}
-    M10  {pmos 18 3 3}
-    M11  {pmos 12 3 2}
-    M12  {pmos 18 3 3}
+    M9   {pmos 12 6 2}
+    M10  {pmos 18 6 3}
+    M11  {pmos 12 6 2}
+    M12  {pmos 18 6 3}
     R1   {rppd 0.5 385}
     R2   {rppd 0.5 385}
     bn.M1 {pmos 2.5 1 1}

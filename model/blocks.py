@@ -443,7 +443,7 @@ def settling_fit(times, values, start, window):
     """Slew rate, linear time constant and doublet of the held phase 2 that starts at start.
 
     The error is taken against the mean of the last 0.5 us. The slew rate is the steepest slope towards the
-    final value, the linear time constant comes from the error between 3 % and 0.03 % of the step, and the
+    final value, the linear time constant comes from the error between 10 % and 1 % of the step, and the
     doublet from the tail at 1 us and at 3 us after the edge.
     """
     times = numpy.asarray(times)
@@ -462,9 +462,10 @@ def settling_fit(times, values, start, window):
     slope = numpy.gradient(values[after], times[after]) * numpy.sign(step)
     slew = float(slope[elapsed < 1e-6].max())
 
-    linear = (abs(error) < 3e-2) & (abs(error) > 3e-4) & (elapsed < 1e-6)
+    # below about 1 % a slow booster tail can take over, which would read as a slower main pole
+    linear = (abs(error) < 1e-1) & (abs(error) > 1e-2) & (elapsed < 1e-6)
     if linear.sum() < 5:
-        raise BlockError("too few points between 3 % and 0.03 % of the step to fit the time constant")
+        raise BlockError("too few points between 10 % and 1 % of the step to fit the time constant")
     rate, _ = numpy.polyfit(elapsed[linear], numpy.log(abs(error[linear])), 1)
     if rate >= 0:
         raise BlockError("the error grows where the integrator should settle")

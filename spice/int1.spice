@@ -22,6 +22,10 @@ xcpb vgp_s lpb cap_cmim w=22.31u l=22.31u
 xcna vgn_s lna cap_cmim w=22.31u l=22.31u
 xcnb vgn_s lnb cap_cmim w=22.31u l=22.31u
 
+* output load, 2 pF each (36.5 um square), which narrows the band of the sampled ota noise
+xclp outp vss cap_cmim w=36.5u l=36.5u
+xcln outn vss cap_cmim w=36.5u l=36.5u
+
 * integrating capacitors, 7.5 pF each (70.66 um square)
 xcip vgp outp cap_cmim w=70.66u l=70.66u
 xcin vgn outn cap_cmim w=70.66u l=70.66u
