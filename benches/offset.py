@@ -48,11 +48,12 @@ HELD_READ = 0.3e-6
 CONTROL_DELAY = 12.5e-9
 EDGE = 5e-9
 
-# the step cap and a pacer through the supply ramp hold the step near 25 ns while the logic and the
-# bias wake up; a cap of 50 ns alone stopped the ramp with "timestep too small" at slow_cold
+# the step cap and a pacer through the supply ramp hold the step near 12 ns while the logic and the
+# bias wake up; a cap of 50 ns alone stopped the ramp with "timestep too small" at slow_cold, and so
+# did 1 of 20 samples there with steps near 25 ns once the input pair was 120 um wide
 TRAN_STEP = "50n"
 RAMP_END = 12e-6
-RAMP_CYCLE = 1e-6
+RAMP_CYCLE = 0.5e-6
 
 # the first two phases 2 after rst carry the largest steps of the run, at code 11111, and 1 of 20
 # samples at typ stopped 9 ns into the first with "timestep too small", so the pacers of these two

@@ -125,26 +125,27 @@ C {lab_pin.sym} 1100 670 0 1 {name=l57 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1060 640 0 0 {name=l58 sig_type=std_logic lab=gpn}
 C {lab_pin.sym} 1100 610 0 1 {name=l59 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1100 640 0 1 {name=l60 sig_type=std_logic lab=sn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 640 0 0 {name=M9 l=6u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 640 0 0 {name=M9 l=3u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 670 0 1 {name=l61 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1420 640 0 0 {name=l62 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1460 610 0 1 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1460 640 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {fixed 1.0 uA of 2.5 uA; 6 um long} 1500 680 0 0 0.2 0.2 {}
-T {at the same width, so their flicker} 1500 700 0 0 0.2 0.2 {}
-T {input-referred is a quarter} 1500 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 640 0 0 {name=M10 l=6u w=18u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fixed 1.0 uA of 2.5 uA} 1500 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 640 0 0 {name=M10 l=4.5u w=27u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 670 0 1 {name=l65 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1780 640 0 0 {name=l66 sig_type=std_logic lab=ctrl}
 C {lab_pin.sym} 1820 610 0 1 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 640 0 1 {name=l68 sig_type=std_logic lab=vdd}
-T {1.5 uA driven by cmfb1} 1860 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=M11 l=6u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.5 uA driven by cmfb1; 1.5 times the} 1860 680 0 0 0.2 0.2 {}
+T {length and width for flicker, no larger:} 1860 700 0 0 0.2 0.2 {}
+T {booster_p holds this node, and ctrl} 1860 720 0 0 0.2 0.2 {}
+T {must settle within rst} 1860 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=M11 l=3u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 990 0 1 {name=l69 sig_type=std_logic lab=sn}
 C {lab_pin.sym} -20 960 0 0 {name=l70 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 930 0 1 {name=l71 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 960 0 1 {name=l72 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 960 0 0 {name=M12 l=6u w=18u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 960 0 0 {name=M12 l=4.5u w=27u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 990 0 1 {name=l73 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 340 960 0 0 {name=l74 sig_type=std_logic lab=ctrl}
 C {lab_pin.sym} 380 930 0 1 {name=l75 sig_type=std_logic lab=vdd}

@@ -137,8 +137,10 @@ SNDR of 76.7 to 78.4 dB in the model
 
    1. Sources M9 to M12 at twice the length and width, sinks M3 and M4 at 120u/16u with their mirror (MB3, MB5 and the booster_p tail) scaled alike, input pair at 160u and then 120u: 78.9 dB at typ but 77.8 dB at fast_hot (first fit of the noise, see below), and pm_boost_n2 fell to 44.8 deg at fast_hot with the 160u pair. Not taken.
    2. Sources at twice the length and width and the input pair at 120u/3u, sinks as before: 78.05 dB at fast_hot and 78.80 dB at typ, but pm_boost_p2 fell to 44.95 deg at fast_hot, because the wider sources load the node that booster_p holds. Not taken.
-   3. Sources at twice the length with the same width (W/L halved, so their flicker referred to the input falls to a quarter with twice the area) and the input pair at 120u/3u: every booster margin at least 50 deg at fast_hot and ota1_gain 88.5 dB at slow_cold, but 78.02 dB at fast_hot.
-   4. Attempt 3 with a cap_cmim of 1 pF or 2 pF on each output of the first integrator, which narrows the band of the sampled OTA noise: 78.33 dB and 78.62 dB at fast_hot. With 2 pF int1_settle reads 1143 ns at slow_cold against 1500 ns and the fast_hot margins stay at 50.0 to 54.6 deg (booster loops). This is the design.
+   3. Sources at twice the length with the same width and the input pair at 120u/3u, then a cap_cmim of 1 pF or 2 pF on each output of the first integrator, which narrows the band of the sampled OTA noise: 78.02, 78.33 and 78.62 dB at fast_hot with every booster margin at least 50 deg, but the extracted ota1 then gave 71.0 dB of gain at fast_hot. M9 and M11 mirror MB1, so half their W/L halved their current, and the common-mode sources M10 and M12, also at half their W/L, took up the rest with a saturation voltage that no longer fits the 0.2 V across them at the ends of the swing. With M9 and M11 at twice the length and width the gain was still 77.4 dB at fast_hot. Not taken.
+   4. Sources as before, input pair at 120u/3u and 2 pF on each output: 77.98 dB at fast_hot and 78.27 dB at slow_hot, every other row met at fast_hot.
+   5. Attempt 4 with the common-mode sources M10 and M12 at 36u/6u (twice the length and width, so the same current and saturation voltage and a quarter of their flicker referred to the input): 78.38 dB at fast_hot and 78.63 dB at slow_hot, gain 85.2 dB and pm_boost_p2 46.7 deg at fast_hot. With four times the gate area on ctrl, cmfb1 no longer settles within rst, so the offset bench read trim steps down to 0.04 mV (held_scale 0.24 to 0.67) while its rows still passed. Not taken.
+   6. Attempt 5 with M10 and M12 at 27u/4.5u (1.5 times the length and width), where cmfb1 settles within rst again (held_scale 1.02 at typ and slow_cold in a trial that also had larger sinks). This is the design.
 
 Flicker read from the total noise of the held deck
    The model first fitted S_w (1 + f_c / f) to the whole input-referred noise of the held deck from 1 kHz up. The held deck leaves the virtual ground floating, so the gate tunnelling current of the input pair integrates on it as a 1/f² part (22 % of the noise at 1 kHz at typ), which the switched circuit, recharging that node every cycle, never shows, and which the fit read as flicker (2.41e-10 against 2.14e-10 V² at typ). The deck now writes every device's noise generators, flicker is the sum of the flicker generators, and the white level is what remains above 100 kHz once flicker and gate tunnelling are taken out.
@@ -163,6 +165,9 @@ Decision memory in the drift reading
 
 Trim step 30 % above plan
    The first offset runs measured steps of 2.06 mV at typ and 2.43 mV at fast_hot against 1.65 and 1.88 mV planned, a range of about 32 mV. The trim DAC's diode went from 17 to 19 unit fingers, which scales every step by 0.89 and leaves a range above 23 mV at slow_cold with mismatch (20 fingers gave 1.46 to 1.61 mV steps there but a range down to 22.8 mV).
+
+Offset sample stopped in the supply ramp (slow_cold)
+   With the 120 um input pair, sample 5 at slow_cold stopped with "timestep too small" at 5.37 us, halfway up the supply ramp, where the ramp pacer held the step near 25 ns. The pacer now holds it near 12 ns (a sine of 0.5 us), and all 80 samples ran, at a mean of 34.2 s of CPU a sample at slow_cold against 32.5 s before.
 
 Benches
 -------

@@ -14,10 +14,10 @@ set size {
     M6   {nmos 10 2 1}
     M7   {pmos 40 0.5 4}
     M8   {pmos 40 0.5 4}
-    M9   {pmos 12 6 2}
-    M10  {pmos 18 6 3}
-    M11  {pmos 12 6 2}
-    M12  {pmos 18 6 3}
+    M9   {pmos 12 3 2}
+    M10  {pmos 27 4.5 6}
+    M11  {pmos 12 3 2}
+    M12  {pmos 27 4.5 6}
     R1   {rppd 0.5 385}
     R2   {rppd 0.5 385}
     bn.M1 {pmos 2.5 1 1}

@@ -79,6 +79,10 @@ HELD = """* {cell} held in phase 2: gain over the swing, noise and capacitors
 .include "{header}"
 .include "{netlist}"
 
+* a 1 Tohm shunt on every node lets the operating point converge where the capacitor-only nodes leave
+* gmin and source stepping without a solution (slow_cold); its noise is far below the ota's
+.option rshunt=1e12
+
 vvdd vdd 0 {vdd}
 vrefp refp 0 0.8
 vrefn refn 0 0.3
