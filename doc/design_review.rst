@@ -31,12 +31,12 @@ The plan was reviewed before design work by reading and hand calculation. A seco
      - moderate
      - If short routed inn to both sampling capacitors, the first virtual ground would follow the input common mode and starve the input pair during the trim search.
      - short opens the input gates. The Cs1 halves then take refp and refn (see S1), whatever the pins carry.
-     - short_mode bench, vg1_cm_v with short high; offset bench with the pins at full scale once the trim search exists
+     - short_mode bench, vg1_cm_v with short high; offset bench with the pins at plus and minus full scale (tests/cases/offset_fullscale.toml)
    * - R5
      - moderate
      - A search that stops at the last positive residual leaves up to a whole step, and a step proportional to absolute temperature shrinks the range at 0 C.
      - The trim step is sized for 1.5 mV at 0 C, the mid-code carry is held within 0.3 LSB and the search ends with one more count at the code above.
-     - offset rows with 20 seeds at every corner, once the model and the trim search exist (pending)
+     - offset rows with 20 seeds at every corner on the Python search; trim_bench holds rtl/trim_search.sv to the same search code for code
    * - R6
      - moderate
      - A balanced StrongARM after rst can leave both NAND latch outputs high, and DAC selects taken from both outputs would short refp to refn through Cs1.
@@ -50,8 +50,8 @@ The plan was reviewed before design work by reading and hand calculation. A seco
    * - R8
      - moderate
      - At fast_hot cap_cmim runs 10 % low and kT/C rises, which erodes the noise margin.
-     - Cs1 is 1.5 pF and Cint1 7.5 pF, and the noise budget is taken at fast_hot.
-     - sndr row at every corner, once the model exists (pending)
+     - Cs1 is 1.5 pF and Cint1 7.5 pF, and the noise budget is taken at fast_hot. The model then found ota1's flicker and its sampled thermal noise each about three times their shares, so the input pair is 120 um wide, the common-mode sources are 1.5 times longer and wider, and each first-integrator output carries 2 pF, which leaves about 0.2 dB of margin at fast_hot (doc/design_failures.rst).
+     - sndr row at every corner (model_sndr, kT/C from each corner's capacitors and temperature); the noise budget as simulated is in doc/datasheet.rst
    * - S1
      - serious
      - With short high the joined sampling plates float, so nothing sets the first virtual ground's common mode and switch leakage can drift it over the 24,672-cycle search.
@@ -110,5 +110,5 @@ The plan was reviewed before design work by reading and hand calculation. A seco
    * - P3
      - moderate
      - A model fault aimed at the agreement row would rerun the whole circuit four times.
-     - The circuit fault planted now (tests/faults/clkgen_copied_capacitor.patch) is aimed at the clkgen bench, and the model fault will be aimed at the sndr row.
+     - The circuit fault tests/faults/clkgen_copied_capacitor.patch is aimed at the clkgen bench, and the model fault tests/faults/int1_half_sampling.patch at the sndr row, through the sampling capacitance that model_sndr measures in its own block simulation.
      - signoff/modulator.toml [[fault]] entries

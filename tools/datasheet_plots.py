@@ -38,6 +38,14 @@ def figures(path):
     return values
 
 
+def finish(axes, limit, xlabel, ylabel):
+    axes.axhline(limit, color="grey", linestyle="--", linewidth=1)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+
+
 def save(figure, path, caption):
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
@@ -66,11 +74,7 @@ def plot_gain(run, out):
     for corner in CORNERS:
         curve = gain_curve(run / "ota1_gain" / corner / "run.log")
         axes.plot(curve[:, 0], curve[:, 1], marker="o", label=corner)
-    axes.axhline(80, color="grey", linestyle="--", linewidth=1)
-    axes.set_xlabel("differential output (V)")
-    axes.set_ylabel("DC gain (dB)")
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
+    finish(axes, 80, "differential output (V)", "DC gain (dB)")
     save(figure, out / "ota1_gain.png", "ota1 DC gain against differential output, extracted ota1")
 
 
@@ -164,11 +168,7 @@ def plot_levels(sweep, out):
     for corner in corners:
         data = np.loadtxt(need(sweep / corner / "spec" / "model_sndr" / corner / "sndr_levels.txt"), skiprows=1)
         axes.plot(data[:, 0], data[:, 1], marker=".", label=corner)
-    axes.axhline(78, color="grey", linestyle="--", linewidth=1)
-    axes.set_xlabel("input level (dBFS)")
-    axes.set_ylabel("SNDR, 0.5 Hz to 1 kHz (dB)")
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
+    finish(axes, 78, "input level (dBFS)", "SNDR, 0.5 Hz to 1 kHz (dB)")
     save(figure, out / "sndr_level.png", "SNDR against input level, model")
 
 
