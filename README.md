@@ -60,7 +60,7 @@ Every phase margin is the lower of the phase 1 and phase 2 results. signoff/ota1
 
 The model and the transistors give the same ones density at every corner (model_difference 0), and the transistors are within 0.0025 of the ideal loop. The SNDR row is met with about 0.2 dB to spare at fast_hot, after six attempts on ota1's noise (doc/design_failures.rst), and its thermal and flicker lines are estimates from .noise; doc/datasheet.rst gives the noise budget as simulated. The stretch row is printed and gates nothing. doc/sndr_sweep.rst gives SNDR against input level.
 
-The input pair, now 120 um wide, raised gm1, so the trim steps at 0 C are 1.44 to 1.68 mV and the smallest trim range is ±22.4 mV, below the plan's ±23.25 mV, while the offset before trim stays within -2.60 to 1.25 mV (3 sigma). One sample at slow_hot (sample 6) read its held-phase scale as 0.87 against 1.01 to 1.04 for every other sample, so its trim steps read about 12 % low; this was not investigated further. The DC sweep of doc/dc_sweep.rst ran all 20 cases with the bench before the model was added to it: every density is within 0.0025 of the ideal loop's, and slow_hot at -0.20 stopped once and went through on its rerun. The crossings of doc/crossings.rst were run before ota1 was resized for noise.
+The input pair, now 120 um wide, raised gm1, so the trim steps at 0 C are 1.44 to 1.68 mV and the smallest trim range is ±22.4 mV, below the plan's ±23.25 mV, while the offset before trim stays within -2.60 to 1.25 mV (3 sigma). One sample at slow_hot (sample 6) read its held-phase scale as 0.87 against 1.01 to 1.04 for every other sample, so its trim steps read about 12 % low; this was not investigated further. The DC sweep of doc/dc_sweep.rst ran all 20 cases with the bench before the model was added to it: every density is within 0.0025 of the ideal loop's, and slow_hot at -0.20 stopped once and went through on its rerun. make crossings was run again with the resized ota1 (commit f244772): every row of ota1_gain, stb, int1_settle, startup and clkgen is met at all five crossings (doc/crossings.rst).
 
 ## Simulation time
 
