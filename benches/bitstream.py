@@ -8,14 +8,17 @@ class WaveformError(Exception):
     pass
 
 
-def read_wrdata(path, columns):
-    """Time and the named columns of a wrdata file, as lists. wrdata repeats the time before every vector."""
+def read_wrdata(path, columns, scale="time"):
+    """The scale (time, or the swept source of a dc run) and the named columns of a wrdata file, as lists.
+
+    wrdata repeats the scale before every vector unless wr_singlescale is set.
+    """
     try:
         lines = open(path).read().split("\n")
     except OSError as error:
         raise WaveformError(f"no waveform file: {error}") from None
     names = lines[0].split() if lines and lines[0].strip() else []
-    if not names or names[0] != "time" or any(name not in names for name in columns):
+    if not names or names[0] != scale or any(name not in names for name in columns):
         raise WaveformError(f"{path}: header {names[:8]} lacks {columns}")
     index = [names.index(name) for name in columns]
     times, values = [], [[] for _ in columns]
@@ -30,12 +33,12 @@ def read_wrdata(path, columns):
         if len(row) != len(names) or not all(map(math.isfinite, row)):
             raise WaveformError(f"{path}:{number}: {len(row)} columns or a value that is not finite")
         if times and row[0] < times[-1]:
-            raise WaveformError(f"{path}:{number}: time runs backwards")
+            raise WaveformError(f"{path}:{number}: {scale} runs backwards")
         times.append(row[0])
         for slot, column in zip(values, index):
             slot.append(row[column])
     if len(times) < 2:
-        raise WaveformError(f"{path}: fewer than two time points")
+        raise WaveformError(f"{path}: fewer than two {scale} points")
     return times, values
 
 

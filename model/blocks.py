@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy
 
+from benches.bitstream import WaveformError, read_wrdata
+
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
 PERIOD = 1 / 256e3
@@ -218,26 +220,17 @@ def printed(text, name):
     return value
 
 
-def read_columns(path, count):
-    """The numeric columns of a wrdata file (header line first), checked for shape and finite values."""
+def read_waves(path, columns, scale="time"):
+    """The scale and the named columns of a wrdata file as one array, with at least three rows."""
+    if not Path(path).is_file():
+        raise BlockError(f"no output {path}")
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise BlockError(f"no output {path}: {error}") from None
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        if not line.strip():
-            continue
-        try:
-            row = [float(word) for word in line.split()]
-        except ValueError:
-            raise BlockError(f"{path}:{number}: not a number in {line[:60]!r}") from None
-        if len(row) != count or not all(map(math.isfinite, row)):
-            raise BlockError(f"{path}:{number}: expected {count} finite columns")
-        rows.append(row)
-    if len(rows) < 3:
+        points, values = read_wrdata(path, columns, scale)
+    except WaveformError as error:
+        raise BlockError(str(error)) from None
+    if len(points) < 3:
         raise BlockError(f"{path}: fewer than three rows")
-    return numpy.array(rows)
+    return numpy.column_stack([points, *values])
 
 
 def gain_curve(vod, vid):
@@ -311,7 +304,7 @@ def held(folder, cell, header, netlist, vdd):
     text = run(deck, "held run complete")
     result = Integrator()
 
-    gain = read_columns(folder / f"{cell}_gain.txt", 3)
+    gain = read_waves(folder / f"{cell}_gain.txt", ["vod", "vid"], scale="v-sweep")
     result.swing, result.gain = gain_curve(gain[:, 1], gain[:, 2])
 
     sizes = capacitor_sizes(cell)
@@ -487,7 +480,7 @@ def settling_fit(times, values, start, window):
 def settle(folder, header, netlist, vdd):
     deck, start, _ = settle_deck(folder, header, netlist, vdd)
     run(deck, "settle run complete")
-    waves = read_columns(folder / "settle_waves.txt", 2)
+    waves = read_waves(folder / "settle_waves.txt", ["s1"])
     return settling_fit(waves[:, 0], waves[:, 1], start, PERIOD / 2 - 2 * SETTLE_GAP)
 
 

@@ -20,12 +20,12 @@ def test_capacitors_come_from_the_integrator_netlists():
 
 def test_a_missing_output_fails(tmp_path):
     with pytest.raises(blocks.BlockError, match="no output"):
-        blocks.read_columns(tmp_path / "int1_gain.txt", 3)
+        blocks.read_waves(tmp_path / "int1_gain.txt", ["vod", "vid"], scale="v-sweep")
 
 
 def test_a_garbled_output_fails():
     with pytest.raises(blocks.BlockError):
-        blocks.read_columns(CASES / "model_gain_garbled.txt", 3)
+        blocks.read_waves(CASES / "model_gain_garbled.txt", ["vod", "vid"], scale="v-sweep")
 
 
 def test_a_value_that_was_not_printed_fails():
