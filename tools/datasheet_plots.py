@@ -29,12 +29,16 @@ def need(path):
     return path
 
 
-def figures(path):
+def figures(path, names=()):
+    """name = value lines that a bench printed; every name asked for must be among them."""
     values = {}
     for line in need(path).read_text().splitlines():
         match = re.match(r"^(\w+) = (\S+)$", line.strip())
         if match:
             values[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise RunError(f"{path}: no {', '.join(missing)}")
     return values
 
 
@@ -91,7 +95,7 @@ def plot_settling(run, out):
     for corner in CORNERS:
         folder = run / "int1_settle" / corner
         time, s1, p2 = read_waves(folder / "int1_settle_waves.txt")
-        values = figures_from_log(folder / "run.log")
+        values = figures(folder / "run.log", ("final_s1_v", "step_v", "settle_ns"))
         rises = np.nonzero((p2[1:] > p2.max() / 2) & (p2[:-1] <= p2.max() / 2))[0]
         start = time[rises[-1] + 1]
         after = (time >= start) & (time <= start + 3e-6)
@@ -105,16 +109,6 @@ def plot_settling(run, out):
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3, which="both")
     save(figure, out / "int1_settle.png", "first integrator settling after a 0.375 V reversing step, extracted ota1")
-
-
-def figures_from_log(log):
-    values = {}
-    for name in ("final_s1_v", "step_v", "settle_ns"):
-        match = re.search(rf"^{name}\s+=\s+(\S+)", need(log).read_text(), re.MULTILINE)
-        if not match:
-            raise RunError(f"{log}: no {name}")
-        values[name] = float(match.group(1))
-    return values
 
 
 def plot_offset(run, out):
