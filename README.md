@@ -84,7 +84,7 @@ clkgen has 72 transistors (194 before), and the whole circuit 333. In a 13-cycle
 
 Iterations a cycle count the supply ramp and the ten reset cycles with the cycles after reset, so short runs read higher. The present control costs about 3,000 iterations a cycle and 38 to 40 minutes of CPU a corner, against the targets of 2,000 iterations and 15 minutes (signoff/pending); at 2.0 ms an iteration, 15 minutes would allow about 1,100 iterations a cycle.
 
-In the clean-clone CI run of 827060a (one ngspice thread a run, 8 cores, with a make sndr_sweep at the lowest priority beside it for its first 20 minutes) the benches took: modulator 2,304 to 2,389 s a corner for the transistors and 44 to 49 s for the model's block simulations and run, short_mode 404 to 496 s, offset 32.7 to 37.6 s a sample (2,807 s for the 80), model_sndr 56 to 59 s, trim_bench 42 s, trim_flow 247 s, and for the decks (wall time of each run) int1_settle 236 to 241 s, startup 182 to 260 s, stb 91 to 187 s, ota1_gain 61 to 66 s and clkgen 11 to 12 s a corner. The whole of CI took 17,795 s of CPU (297 minutes) and 54 minutes on 8 cores, against the 200 CPU-minutes planned (signoff/pending). The run of b4587d2 took 20,514 s (342 minutes) and 73 minutes with four DC-sweep runs beside it.
+In the clean-clone CI run of 827060a (one ngspice thread a run, 8 cores, with a make sndr_sweep at the lowest priority beside it for its first 20 minutes) the benches took: modulator 2,304 to 2,389 s a corner for the transistors and 44 to 49 s for the model's block simulations and run, short_mode 404 to 496 s, offset 32.7 to 37.6 s a sample (2,807 s for the 80), model_sndr 56 to 59 s, trim_bench 42 s, trim_flow 247 s, and for the decks (wall time of each run) int1_settle 236 to 241 s, startup 182 to 260 s, stb 91 to 187 s, ota1_gain 61 to 66 s and clkgen 11 to 12 s a corner. The whole of CI took 17,795 s of CPU (297 minutes) and 54 minutes on 8 cores, against the 200 CPU-minutes planned (signoff/pending). A second clean-clone CI run, of c124254 (the model's wrdata reader shared with the benches), printed the same value for every row and took 17,467 s of user CPU (292 minutes) and 54 minutes, with the modulator at 2,223 to 2,371 s a corner. The run of b4587d2 took 20,514 s (342 minutes) and 73 minutes with four DC-sweep runs beside it.
 
 ## Use
 
