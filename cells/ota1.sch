@@ -115,16 +115,16 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 720 640 0 0 {name=M7 l=0.5u w=40u ng=4 m=1 model=
 C {lab_pin.sym} 740 670 0 1 {name=l53 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 700 640 0 0 {name=l54 sig_type=std_logic lab=gpp}
 C {lab_pin.sym} 740 610 0 1 {name=l55 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 740 640 0 1 {name=l56 sig_type=std_logic lab=sp}
-T {wide, body on source: low |VGS|} 780 680 0 0 0.2 0.2 {}
-T {for booster_p headroom. Fingers of} 780 700 0 0 0.2 0.2 {}
-T {10 um at most, wider ones model} 780 720 0 0 0.2 0.2 {}
-T {a far higher |VGS|} 780 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 740 640 0 1 {name=l56 sig_type=std_logic lab=vrp}
+T {wide, body on vrp, where booster_p} 780 680 0 0 0.2 0.2 {}
+T {holds the source: low |VGS|, and no} 780 700 0 0 0.2 0.2 {}
+T {well on sp or sn. Fingers of 10 um at} 780 720 0 0 0.2 0.2 {}
+T {most, wider ones model a higher |VGS|} 780 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 640 0 0 {name=M8 l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 670 0 1 {name=l57 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1060 640 0 0 {name=l58 sig_type=std_logic lab=gpn}
 C {lab_pin.sym} 1100 610 0 1 {name=l59 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 1100 640 0 1 {name=l60 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 1100 640 0 1 {name=l60 sig_type=std_logic lab=vrp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 640 0 0 {name=M9 l=3u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 670 0 1 {name=l61 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1420 640 0 0 {name=l62 sig_type=std_logic lab=ibias}
