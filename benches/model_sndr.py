@@ -15,7 +15,9 @@ from model import blocks, modulator, spectrum  # noqa: E402
 
 POINTS = 1 << 19
 LEVEL = -6.0
-SEED = 1
+# the sndr row takes the noise averaged over at least four seeds, since one seed moves it by a few tenths of a dB
+SEEDS = (1, 2, 3, 4)
+LEAST_SEEDS = 4
 # the spectrum file keeps every bin up to 5 kHz and a mean over each 1/20 decade above
 SPECTRUM_DETAIL = 5e3
 NOTE = ("note: thermal and flicker noise are estimates from ngspice .noise of each OTA in its phase-2 "
@@ -29,19 +31,48 @@ def run_model(corner, effects, level, points, seed):
     return spectrum.analyse(bits, signal_bin), loop, bits
 
 
-def budget(corner, level, points, seed):
-    """SNDR of the whole model and the parts of the in-band noise, in V^2 at the input."""
-    figures, loop, bits = run_model(corner, modulator.Effects(), level, points, seed)
-    parts = {name: spectrum.in_band(sequence) for name, sequence in loop.last.items()}
-    quantization, _, _ = run_model(None, modulator.Effects.none(), level, points, seed)
-    distortion, _, _ = run_model(corner, modulator.Effects.none(gain=True, settling=True), level, points, seed)
+def averaged(corner, level, points, seeds):
+    """Signal and in-band noise of the whole model averaged over the seeds, each seed's SNDR, and the noise parts.
+
+    The noise powers are averaged first, so the SNDR is that of the mean noise, not a mean of decibels.
+    """
+    signal, noise, seed_sndr, parts, first_bits = [], [], [], {}, None
+    for seed in seeds:
+        figures, loop, bits = run_model(corner, modulator.Effects(), level, points, seed)
+        signal.append(figures["signal_v2"])
+        noise.append(figures["noise_v2"])
+        seed_sndr.append(figures["sndr_db"])
+        for name, sequence in loop.last.items():
+            parts.setdefault(name, []).append(spectrum.in_band(sequence))
+        if first_bits is None:
+            first_bits = bits
+    mean_signal, mean_noise = float(numpy.mean(signal)), float(numpy.mean(noise))
+    return {
+        "sndr_db": 10 * math.log10(mean_signal / mean_noise) if mean_noise > 0 else math.inf,
+        "signal_v2": mean_signal,
+        "noise_v2": mean_noise,
+        "seed_sndr_db": seed_sndr,
+        "parts": {name: float(numpy.mean(values)) for name, values in parts.items()},
+    }, first_bits
+
+
+def budget(corner, level, points, seeds):
+    """SNDR of the whole model over the seeds and the parts of the in-band noise, in V^2 at the input, and the
+    bits of the first seed for the spectrum file. The runs without noise draw no random numbers, so they run once.
+    """
+    mean, bits = averaged(corner, level, points, seeds)
+    quantization, _, _ = run_model(None, modulator.Effects.none(), level, points, seeds[0])
+    distortion, _, _ = run_model(corner, modulator.Effects.none(gain=True, settling=True), level, points, seeds[0])
     values = {
-        "sndr_db": figures["sndr_db"],
-        "signal_v2": figures["signal_v2"],
-        "noise_v2": figures["noise_v2"],
-        "ktc_v2": parts["ktc"],
-        "thermal_estimate_v2": parts["thermal"],
-        "flicker_estimate_v2": parts["flicker"],
+        "sndr_db": mean["sndr_db"],
+        "sndr_lowest_seed_db": min(mean["seed_sndr_db"]),
+        "lowest_seed": seeds[mean["seed_sndr_db"].index(min(mean["seed_sndr_db"]))],
+        "seeds": len(seeds),
+        "signal_v2": mean["signal_v2"],
+        "noise_v2": mean["noise_v2"],
+        "ktc_v2": mean["parts"]["ktc"],
+        "thermal_estimate_v2": mean["parts"]["thermal"],
+        "flicker_estimate_v2": mean["parts"]["flicker"],
         "quantization_v2": quantization["noise_v2"],
         "distortion_v2": distortion["harmonics_v2"],
         "gain_only_sndr_db": distortion["sndr_db"],
@@ -87,13 +118,9 @@ def write_spectrum(path, bits):
     path.write_text("\n".join(lines) + "\n")
 
 
-def sweep(corner, levels, points, seed):
-    """SNDR at each input level (dBFS)."""
-    rows = []
-    for level in levels:
-        figures, _, _ = run_model(corner, modulator.Effects(), level, points, seed)
-        rows.append((level, figures["sndr_db"]))
-    return rows
+def sweep(corner, levels, points, seeds):
+    """SNDR of the noise averaged over the seeds at each input level (dBFS)."""
+    return [(level, averaged(corner, level, points, seeds)[0]["sndr_db"]) for level in levels]
 
 
 def level_list(text):
@@ -102,10 +129,17 @@ def level_list(text):
     return [low + k * step for k in range(count + 1)]
 
 
+def seed_list(text):
+    seeds = tuple(int(word) for word in text.split(","))
+    if len(set(seeds)) != len(seeds) or len(seeds) < LEAST_SEEDS:
+        raise argparse.ArgumentTypeError(f"{text} is not {LEAST_SEEDS} or more different seeds")
+    return seeds
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--points", type=int, default=POINTS)
-    parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--seeds", type=seed_list, default=SEEDS, help="noise seeds, comma-separated")
     parser.add_argument("--levels", help="also sweep the input level, low:high:step in dBFS")
     arguments = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -119,7 +153,7 @@ def main():
         return 1
     simulation = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    values, bits = budget(corner, LEVEL, arguments.points, arguments.seed)
+    values, bits = budget(corner, LEVEL, arguments.points, arguments.seeds)
     values.update(parameters(corner))
     if not all(math.isfinite(value) for value in values.values()):
         print("model_sndr: a figure is not finite", file=sys.stderr)
@@ -130,7 +164,7 @@ def main():
 
     rows = []
     if arguments.levels:
-        rows = sweep(corner, level_list(arguments.levels), arguments.points, arguments.seed)
+        rows = sweep(corner, level_list(arguments.levels), arguments.points, arguments.seeds)
         with open(folder / "sndr_levels.txt", "w") as table:
             table.write("level_dbfs sndr_db\n")
             table.writelines(f"{level:g} {sndr:.2f}\n" for level, sndr in rows)

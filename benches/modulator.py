@@ -33,6 +33,8 @@ LATCH_CYCLE = 3e-9
 INPUT = 0.3
 FULL_SCALE = 0.5
 CM_CYCLE = 50
+# rst forces the SR latch to 0, so this is the first decision after the release
+FIRST_BIT = 0
 
 DECK = """* whole modulator, {cycles} cycles after reset
 .include "{header}"
@@ -155,8 +157,10 @@ def figures(waves, vdd, cycles, loop_input):
     # bits are read in phase 2, long after the comparator fired at the start of phase 1
     bits = sample_bits(times, wave["v(bs)"], start + 0.75 * PERIOD, PERIOD, cycles, vdd)
     (Path(waves).parent / "bits.txt").write_text("".join(map(str, bits)) + "\n")
+    if bits[0] != FIRST_BIT:
+        raise WaveformError(f"the first bit after reset is {bits[0]}, but rst forces the latch to {FIRST_BIT}")
     density = sum(bits) / cycles
-    ideal = ideal_loop.density(loop_input, cycles, bits[0])
+    ideal = ideal_loop.density(loop_input, cycles, FIRST_BIT)
 
     # power delivered at the supply and reference pins
     power = [-sum(wave[f"v({pin})"][k] * wave[f"i(v{pin})"][k] for pin in ("vdd", "refp", "refn"))
@@ -182,7 +186,7 @@ def model_figures(folder, header, netlist, vdd, celsius, cycles, loop_input, den
     bits = (folder / "bits.txt").read_text().strip()
     if len(bits) != cycles or set(bits) - {"0", "1"}:
         raise blocks.BlockError("bits.txt does not hold one bit for each cycle")
-    loop = loop_model.Modulator(corner, first_bit=int(bits[0]))
+    loop = loop_model.Modulator(corner, first_bit=FIRST_BIT)
     model_density = loop.density(loop_input, cycles)
     return {"model_density": model_density, "model_difference": abs(model_density - density)}
 

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "flow" / "trim_search"
 PLATFORM = "ihp-sg13g2"
 THREADS = 2
+CORNERS = ("slow", "fast")
 
 # the density rules hold for the whole chip after its fill, not for a block alone
 DRC_OPTIONS = ["--no_density", "--antenna", "--mp=1", "--density_thr=1"]
@@ -69,6 +70,11 @@ def read_figures(text, names):
     return found
 
 
+def worst_slack(timing, kind):
+    """The smaller slack of the slow and the fast corner, which the row judges (ns)."""
+    return min(timing[f"{kind}_slack_{corner}_ns"] for corner in CORNERS)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
@@ -103,7 +109,7 @@ def main():
                           FAST_LIB=str(required(libraries / "sg13g2_stdcell_fast_1p32V_m40C.lib")))
         run(["openroad", "-no_init", "-threads", str(THREADS), "-exit", str(DESIGN / "timing.tcl")],
             folder / "timing.log", env=timing_env)
-        names = [f"{kind}_slack_{corner}_ns" for kind in ("setup", "hold") for corner in ("slow", "fast")]
+        names = [f"{kind}_slack_{corner}_ns" for kind in ("setup", "hold") for corner in CORNERS]
         timing = read_figures((folder / "timing.log").read_text(), names + ["antenna_violations"])
     except FlowError as error:
         print(f"trim_flow: {error}", file=sys.stderr)
@@ -113,8 +119,8 @@ def main():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     for name in names:
         print(f"{name} = {timing[name]:.4f}")
-    print(f"setup_slack_ns = {min(timing[f'setup_slack_{corner}_ns'] for corner in ('slow', 'fast')):.4f}")
-    print(f"hold_slack_ns = {min(timing[f'hold_slack_{corner}_ns'] for corner in ('slow', 'fast')):.4f}")
+    print(f"setup_slack_ns = {worst_slack(timing, 'setup'):.4f}")
+    print(f"hold_slack_ns = {worst_slack(timing, 'hold'):.4f}")
     print(f"route_violations = {routing}")
     print(f"antenna_violations = {antenna}")
     print(f"drc_violations = {drc}")

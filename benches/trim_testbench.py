@@ -51,7 +51,8 @@ class NoisyLoop(ideal_loop.Loop):
 
 @dataclass(frozen=True)
 class Case:
-    """Offset before trim and trim steps in mV, and the loop's input noise (0 for none)."""
+    """Offset before trim, at 10000 as the model and the offset bench take it, trim steps in mV, and the loop's
+    input noise (0 for none)."""
 
     name: str
     raw_mv: float
@@ -61,12 +62,11 @@ class Case:
     seed: int = 0
 
     def offset_at(self, code):
-        """Offset at a code as a fraction of full scale. Each code subtracts one step, the 01111 to 10000
-        carry subtracts carry_lsb steps, and the middle of the range lies halfway between 01111 and 10000."""
-        extra = self.carry_lsb - 1.0
-        steps = code + extra * (code >= trim_search.START_CODE)
-        middle = (trim_search.TOP_CODE / 2) + extra / 2
-        return (self.raw_mv - (steps - middle) * self.step_mv) * 1e-3 / FULL_SCALE
+        """Offset at a code as a fraction of full scale. Each code subtracts one step and the 01111 to 10000 carry
+        subtracts carry_lsb steps. Code k corrects by 2k - 31 half steps, so 10000 already holds one half step of
+        correction and the middle of the range lies half a step below it."""
+        return (self.raw_mv - (corrected(code, self.carry_lsb) - corrected(trim_search.START_CODE, self.carry_lsb))
+                * self.step_mv) * 1e-3 / FULL_SCALE
 
     def loop(self):
         if self.noise_mv == 0.0:
@@ -74,23 +74,26 @@ class Case:
         return NoisyLoop(GaussianNoise(self.noise_mv * 1e-3 / FULL_SCALE, self.seed))
 
 
+def corrected(code, carry_lsb):
+    """Steps that a code subtracts, counted from 00000."""
+    return code + (carry_lsb - 1.0) * (code >= trim_search.START_CODE)
+
+
 def exact(code, step_mv=1.65, carry_lsb=1.0):
-    """Offset before trim that code leaves at exactly zero."""
-    extra = carry_lsb - 1.0
-    return ((code + extra * (code >= trim_search.START_CODE)) - trim_search.TOP_CODE / 2 - extra / 2) * step_mv
+    """Offset at 10000 that code leaves at exactly zero."""
+    return (corrected(code, carry_lsb) - corrected(trim_search.START_CODE, carry_lsb)) * step_mv
 
 
 def cases():
     step = 1.65
-    span = trim_search.TOP_CODE / 2 * step
     found = []
 
     # across the range
     for k in range(9):
-        found.append(Case(f"range_{k}", -span + 2 * span * (k + 0.5) / 9, step))
-    found.append(Case("carry_low", 0.5 * 1.88, 1.88, 0.7))
-    found.append(Case("carry_high", -0.3 * 1.88, 1.88, 1.3))
-    found.append(Case("cold_steps", 0.2, 1.5))
+        found.append(Case(f"range_{k}", exact(trim_search.TOP_CODE * (k + 0.5) / 9, step), step))
+    found.append(Case("carry_low", 0.282, 1.88, 0.7))
+    found.append(Case("carry_high", -1.786, 1.88, 1.3))
+    found.append(Case("cold_steps", -0.55, 1.5))
 
     # both ends and beyond
     found.append(Case("top_exact", exact(trim_search.TOP_CODE), step))
@@ -105,13 +108,13 @@ def cases():
         found.append(Case(f"between_{code:05b}", exact(code + 0.5), step))
 
     # equal distances in the last comparison keep the lower code
-    found.append(Case("tie_00010", -21.45, step))
-    found.append(Case("tie_00111", -13.13, step))
+    found.append(Case("tie_00010", exact(2.5, step), step))
+    found.append(Case("tie_00111", -13.955, step))
 
     # noise on
-    found.append(Case("noise_small_a", 4.1, step, noise_mv=0.1, seed=1))
+    found.append(Case("noise_small_a", 3.275, step, noise_mv=0.1, seed=1))
     found.append(Case("noise_small_b", exact(9), step, noise_mv=0.1, seed=2))
-    found.append(Case("noise_large_a", -7.3, step, noise_mv=1.0, seed=3))
+    found.append(Case("noise_large_a", -8.125, step, noise_mv=1.0, seed=3))
     found.append(Case("noise_large_b", exact(15.5), step, noise_mv=1.0, seed=4))
     found.append(Case("noise_top", exact(trim_search.TOP_CODE), step, noise_mv=1.0, seed=5))
     found.append(Case("noise_bottom", exact(0.5), step, noise_mv=1.0, seed=6))
@@ -241,7 +244,7 @@ async def reset_in_search(dut):
     """rst_n falls between clock edges in the middle of the trial of bit 3, and the search starts over."""
     results = Results("reset_in_search")
     await start(dut)
-    case = Case("reset_in_search", 4.1, noise_mv=0.1, seed=7)
+    case = Case("reset_in_search", 3.275, noise_mv=0.1, seed=7)
     await search(dut, case, results, stop_after=CYCLES_PER_COUNT + 1000)
     await Timer(PERIOD_PS // 4, unit="ps")
     await search(dut, case, results)

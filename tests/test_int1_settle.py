@@ -1,9 +1,11 @@
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
 
 DECK = Path(__file__).resolve().parent.parent / "benches" / "int1_settle.sp"
+BAND = DECK.parent / "settle_band.spice"
 
 
 def parameters():
@@ -44,3 +46,55 @@ def test_every_edge_is_paced():
     assert clock_pulse()[0] == 3
     for name in ("release", "flip"):
         assert re.search(rf"(?m)^x\w+ pacer_edge at=\{{{name}\}}$", text), name
+
+
+# the deck's own measurement on an rc step
+RC_DECK = """* rc step through the settling measurement of int1_settle
+vvdd vdd 0 1.2
+vclk clk 0 pwl(0 1.2 0.9u 1.2 0.905u 0)
+vp2 p2 0 pwl(0 0 {edge_start} 0 {edge_end} 1.2)
+vdrive drive 0 pwl(0 {start} 1u {start} 1.000001u {end})
+rdrive drive s1p 1k
+cload s1p 0 {capacitance}
+vneg s1n 0 0
+
+.control
+set num_threads=1
+let stop = {stop}
+tran 1n $&stop 0 1n
+let s1 = v(s1p) - v(s1n)
+.include {band}
+.endc
+.end
+"""
+
+
+def settle(tmp_path, tau, start, end, stop=21e-6):
+    """Figures that the shared measurement prints for s1 stepping from start to end at 1 us with time constant tau.
+
+    p2 crosses half supply at exactly 1 us, so the settling time counts from the step itself.
+    """
+    deck = tmp_path / "rc_step.sp"
+    deck.write_text(RC_DECK.format(edge_start=1e-6 - 2.5e-9, edge_end=1e-6 + 2.5e-9, start=start, end=end,
+                                   capacitance=tau / 1e3, stop=stop, band=BAND))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    output = done.stdout + done.stderr
+    assert done.returncode == 0, output
+    figures = dict(re.findall(r"(?m)^(\w+)\s+=\s+(\S+)$", done.stdout))
+    errors = re.findall(r"(?mi)^(?:error\b.*|.*failed.*)$", output)
+    return {name: float(value) for name, value in figures.items()}, errors
+
+
+# 0.05 % of the step is left after tau ln(2000), 7.601 time constants
+@pytest.mark.parametrize("tau, start, end, settle_ns", [(100e-9, 0.27, 0.12, 760.09), (250e-9, -0.1, 0.2, 1900.23)])
+def test_rc_step_settles_in_tau_ln_2000(tmp_path, tau, start, end, settle_ns):
+    figures, errors = settle(tmp_path, tau, start, end)
+    assert errors == []
+    assert figures["settle_ns"] == pytest.approx(settle_ns, rel=0.005)
+    assert figures["step_v"] == pytest.approx(end - start, rel=1e-4)
+    assert figures["start_s1_v"] == pytest.approx(start, rel=1e-4)
+
+
+def test_rc_step_too_slow_for_the_hold_fails(tmp_path):
+    _, errors = settle(tmp_path, 3e-6, 0.27, 0.12)
+    assert "Error: int1 still drifts at the end of the held phase 2" in errors

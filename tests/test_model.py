@@ -113,6 +113,34 @@ def test_ktc_noise_has_its_in_band_share():
     assert spectrum.in_band(loop.last["ktc"]) == pytest.approx(expected, rel=0.25)
 
 
+# hand figures: k = 1.380649e-23 J/K, OSR = 256 kHz / (2 x 1 kHz) = 128
+def test_ktc_variance_is_4kt_over_c():
+    # 4 x 1.380649e-23 x 300 / 1.5e-12
+    assert modulator.ktc_variance(1.5e-12, 300.0) == pytest.approx(1.1045e-8, rel=1e-4)
+
+
+def test_ktc_in_band_is_4kt_over_c_osr():
+    # 4 x 1.380649e-23 x 300.15 / (1.5003475e-12 x 128), the typical corner's Cs1
+    corner = typical()
+    loop = modulator.Modulator(corner, modulator.Effects.none(ktc=True), seed=3)
+    loop.run([0.0] * SHORT)
+    assert spectrum.in_band(loop.last["ktc"]) == pytest.approx(8.631e-11, rel=0.2)
+
+
+def test_thermal_noise_bandwidth_is_one_over_four_tau():
+    # 1e-16 V^2/Hz over 1 / (4 x 50 ns) = 5 MHz
+    integrator = blocks.Integrator(white=1e-16)
+    assert modulator.thermal_variance(integrator, blocks.Settling(tau=50e-9)) == pytest.approx(5e-10, rel=1e-9)
+
+
+def test_thermal_in_band_at_the_typical_corner():
+    # 2.8173277e-15 V^2/Hz / (4 x 50.10648 ns x 128)
+    corner = typical()
+    loop = modulator.Modulator(corner, modulator.Effects.none(thermal=True), seed=4)
+    loop.run([0.0] * SHORT)
+    assert spectrum.in_band(loop.last["thermal"]) == pytest.approx(1.0982e-10, rel=0.2)
+
+
 def test_flicker_sequence_follows_its_density():
     generator = numpy.random.default_rng(5)
     sequence = modulator.flicker_sequence(1 << 18, 3e-15, 1e4, generator)

@@ -1,3 +1,4 @@
+import argparse
 import math
 import sys
 from pathlib import Path
@@ -60,3 +61,46 @@ def test_the_sweep_record_keeps_a_failed_corner(tmp_path, monkeypatch):
     assert "make sndr_sweep" in text and "74.50" in text
     assert "The run at fast_hot gave no sweep" in text and "no such vector" in text
     assert sndr_record.overload([(-10, 70), (-5, 75), (-2.5, 76), (0, 60)]) == (-2.5, 76, 0)
+
+
+def test_sndr_and_budget_come_from_the_noise_averaged_over_the_seeds():
+    corner = blocks.read_corner(CASES / "model_corner_typ.toml")
+    points, seeds = 1 << 14, (1, 2, 3, 4)
+    values, _ = model_sndr.budget(corner, -6.0, points, seeds)
+    signal, noise, sndr, ktc, thermal, flicker = [], [], [], [], [], []
+    for seed in seeds:
+        figures, loop, _ = model_sndr.run_model(corner, model_sndr.modulator.Effects(), -6.0, points, seed)
+        signal.append(figures["signal_v2"])
+        noise.append(figures["noise_v2"])
+        sndr.append(figures["sndr_db"])
+        ktc.append(model_sndr.spectrum.in_band(loop.last["ktc"]))
+        thermal.append(model_sndr.spectrum.in_band(loop.last["thermal"]))
+        flicker.append(model_sndr.spectrum.in_band(loop.last["flicker"]))
+    assert len(set(sndr)) == 4
+    assert values["sndr_db"] == pytest.approx(10 * math.log10(sum(signal) / sum(noise)), abs=1e-9)
+    assert values["noise_v2"] == pytest.approx(sum(noise) / 4, rel=1e-12)
+    assert values["sndr_lowest_seed_db"] == pytest.approx(min(sndr), abs=1e-12)
+    assert values["lowest_seed"] == seeds[sndr.index(min(sndr))]
+    assert values["ktc_v2"] == pytest.approx(sum(ktc) / 4, rel=1e-12)
+    assert values["thermal_estimate_v2"] == pytest.approx(sum(thermal) / 4, rel=1e-12)
+    assert values["flicker_estimate_v2"] == pytest.approx(sum(flicker) / 4, rel=1e-12)
+
+
+def test_the_blocks_simulate_once_for_every_seed(tmp_path, monkeypatch, capsys):
+    calls = []
+
+    def simulate(*arguments, **options):
+        calls.append(arguments)
+        return blocks.read_corner(CASES / "model_corner_typ.toml")
+
+    assert run_bench(tmp_path, monkeypatch, simulate) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert len(calls) == 1
+    assert int(figures["seeds"]) >= 4
+    assert float(figures["sndr_lowest_seed_db"]) <= float(figures["sndr_db"])
+
+
+@pytest.mark.parametrize("seeds", ["1,2,3", "1,2,3,3"])
+def test_fewer_than_four_seeds_are_refused(seeds):
+    with pytest.raises(argparse.ArgumentTypeError):
+        model_sndr.seed_list(seeds)

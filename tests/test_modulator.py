@@ -68,12 +68,12 @@ def typical_corner():
     return modulator.blocks.read_corner(Path(__file__).resolve().parent / "cases" / "model_corner_typ.toml")
 
 
-def run_bench(tmp_path, monkeypatch, outcomes, blocks_fail=False):
+def run_bench(tmp_path, monkeypatch, outcomes, blocks_fail=False, bits=None):
     """main() with ngspice replaced: each call writes a run of the ideal loop ("ran") or fails with that log text.
 
     The model's block simulations are replaced by the typical parameters of tests/cases, or fail if asked.
     """
-    bits = ideal_loop.bits(0.3, 3)
+    bits = bits or ideal_loop.bits(0.3, 3)
     calls = []
 
     def simulate(folder, header, netlist, vdd, celsius):
@@ -96,7 +96,7 @@ def run_bench(tmp_path, monkeypatch, outcomes, blocks_fail=False):
     for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_HEADER", "header.spice"),
                         ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_TEMP", "27")):
         monkeypatch.setenv(name, value)
-    monkeypatch.setattr(sys, "argv", ["modulator.py", "--cycles", "3"])
+    monkeypatch.setattr(sys, "argv", ["modulator.py", "--cycles", str(len(bits))])
     return modulator.main(), calls
 
 
@@ -171,3 +171,42 @@ def test_bits_that_do_not_match_the_cycles_fail(tmp_path, monkeypatch):
     monkeypatch.setattr(modulator.blocks, "simulate", lambda *arguments: typical_corner())
     with pytest.raises(modulator.blocks.BlockError):
         modulator.model_figures(tmp_path, "header", "netlist", 1.2, 27, 5, 0.3, 0.6)
+
+
+# first decision after reset
+def test_the_ideal_loop_starts_from_the_forced_zero(tmp_path):
+    bits = ideal_loop.bits(0.3, 20)
+    values = modulator.figures(write_run(tmp_path / "waves.txt", bits), 1.2, 20, 0.3)
+    assert modulator.FIRST_BIT == 0
+    assert values["ideal_density"] == pytest.approx(ideal_loop.density(0.3, 20, first_bit=0))
+
+
+def test_a_first_bit_of_one_fails_the_figures(tmp_path):
+    bits = ideal_loop.bits(0.3, 20, first_bit=1)
+    assert bits[0] == 1
+    with pytest.raises(WaveformError, match="first bit after reset is 1"):
+        modulator.figures(write_run(tmp_path / "waves.txt", bits), 1.2, 20, 0.3)
+
+
+def test_a_first_bit_of_one_fails_the_bench(tmp_path, monkeypatch, capsys):
+    status, _ = run_bench(tmp_path, monkeypatch, ["ran"], bits=ideal_loop.bits(0.3, 3, first_bit=1))
+    captured = capsys.readouterr()
+    assert status == 1
+    assert "the first bit after reset is 1, but rst forces the latch to 0" in captured.err
+    assert "density" not in captured.out
+
+
+def test_the_model_starts_from_the_forced_zero(tmp_path, monkeypatch):
+    # bits.txt starts with 1 here, which the model must not follow
+    (tmp_path / "bits.txt").write_text("1" + "".join(map(str, ideal_loop.bits(0.3, 39)[1:])) + "0\n")
+    monkeypatch.setattr(modulator.blocks, "simulate", lambda *arguments: typical_corner())
+    first_bits = []
+    original = modulator.loop_model.Modulator
+
+    def recorded(*arguments, **options):
+        first_bits.append(options.get("first_bit"))
+        return original(*arguments, **options)
+
+    monkeypatch.setattr(modulator.loop_model, "Modulator", recorded)
+    modulator.model_figures(tmp_path, "header", "netlist", 1.2, 27, 40, 0.3, 0.6)
+    assert first_bits == [0]

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from benches import trim_bench, trim_flow, trim_testbench
-from model import ideal_loop, trim_search
+from model import ideal_loop, modulator, trim_search
 
 CASES = Path(__file__).resolve().parent / "cases"
 FULL_SCALE = 0.5
@@ -77,6 +77,25 @@ def test_case_steps_match_the_trim():
     steps = [(case.offset_at(code) - case.offset_at(code + 1)) * FULL_SCALE * 1e3 for code in range(31)]
     assert steps[15] == pytest.approx(0.7 * 1.88)
     assert all(step == pytest.approx(1.88) for k, step in enumerate(steps) if k != 15)
+
+
+@pytest.mark.parametrize("raw_mv, step_mv, carry_lsb", [(3.275, 1.65, 1.0), (-1.21913, 2.10922, 0.898465),
+                                                        (0.282, 1.88, 0.7), (-1.786, 1.88, 1.3)])
+def test_cases_and_model_take_the_offset_at_10000(raw_mv, step_mv, carry_lsb):
+    case = trim_testbench.Case("x", raw_mv, step_mv, carry_lsb)
+    bit_steps = [step_mv * 1e-3 * (1 << bit) for bit in range(4)] + [step_mv * 1e-3 * (15 + carry_lsb)]
+    assert case.offset_at(trim_search.START_CODE) * FULL_SCALE == pytest.approx(raw_mv * 1e-3, abs=1e-12)
+    for code in range(trim_search.TOP_CODE + 1):
+        model = modulator.trimmed_offset(raw_mv * 1e-3, code, bit_steps)
+        assert case.offset_at(code) * FULL_SCALE == pytest.approx(model, abs=1e-12), code
+
+
+def test_code_k_corrects_by_2k_minus_31_half_steps():
+    # 10000 already corrects by one half step, so the offset at zero correction is raw + step / 2
+    case = trim_testbench.Case("x", 3.275, 1.65)
+    for code in range(trim_search.TOP_CODE + 1):
+        expected = (3.275 + 1.65 / 2 - (2 * code - 31) * 1.65 / 2) * 1e-3
+        assert case.offset_at(code) * FULL_SCALE == pytest.approx(expected, abs=1e-12), code
 
 
 def test_noise_repeats_with_its_seed():
