@@ -25,18 +25,27 @@ START_CODE = trim_search.START_CODE
 CLOCK_START = 4
 
 # clocked cycles after reset: name, trim code, differential pins (fraction of full scale), decision
-# int1 holds code 11111 from power-up, and its first cycle scales the held readings below to the loop
-# the first cycle after a code change carries the step of the virtual ground and is left out
+# the release cycle and the first cycle after a code change carry a step of the virtual ground (the
+# reset switches' charge, the trim) and are left out; a calibration cycle at 11111 scales the held
+# readings below to the loop
 # the decision alternates from the release cycle on, because a repeated decision moves int1 about
 # 12 uV less than one after the opposite decision, which would read as 0.06 mV of offset
 CYCLES = (
-    ("calibration", trim_search.TOP_CODE, 0.0, 1),
-    ("change", START_CODE, 0.0, 0),
-    ("start", START_CODE, 0.0, 1),
+    ("change", START_CODE, 0.0, 1),
     ("start", START_CODE, 0.0, 0),
-    ("fullscale_plus", START_CODE, 1.0, 1),
-    ("fullscale_minus", START_CODE, -1.0, 0),
+    ("start", START_CODE, 0.0, 1),
+    ("fullscale_plus", START_CODE, 1.0, 0),
+    ("fullscale_minus", START_CODE, -1.0, 1),
+    ("change", trim_search.TOP_CODE, 0.0, 0),
+    ("calibration", trim_search.TOP_CODE, 0.0, 1),
 )
+
+# the held scale is Cs1 with its right plate's parasitics over Cs1 alone, and the trim step in weak
+# inversion is 1.5 mV at 0 C and proportional to absolute temperature; a sample outside these bounds
+# was measured wrongly
+HELD_SCALE = (0.95, 1.10)
+STEP_AT_0C = 1.5e-3
+STEP_BOUNDS = (0.6, 1.5)
 
 # after the last clocked cycle the clock stays low, and phase 2 is held while the code steps
 # every code in Gray order, one bit at a time, from 10000 down to 00000
@@ -55,10 +64,10 @@ TRAN_STEP = "50n"
 RAMP_END = 12e-6
 RAMP_CYCLE = 0.5e-6
 
-# the first two phases 2 after rst carry the largest steps of the run, at code 11111, and 1 of 20
-# samples at typ stopped 9 ns into the first with "timestep too small", so the pacers of these two
-# falling edges hold half the step
-FINE_EDGES = (1, 3)
+# the first two phases 2 after rst and the two at code 11111 carry the largest steps of the run, and
+# 1 of 20 samples at typ stopped 9 ns into the first with "timestep too small" when it ran at 11111,
+# so the pacers of these falling edges hold half the step
+FINE_EDGES = (1, 3, 13, 15)
 
 # int1 is read late in phase 2, after it has settled and before the rising edge
 SAMPLE_AT = PERIOD - 40e-9
@@ -260,7 +269,20 @@ def offsets_by_code(clocked, grounds, codes):
     return {code: clocked["start"] + scale * (ground - held[START_CODE]) for code, ground in held.items()}, scale
 
 
-def figures(outputs, grounds):
+def check_calibration(scale, bit_steps, temp):
+    """Fail a sample whose held scale or bit steps lie far from what the capacitors and the DAC give."""
+    low, high = HELD_SCALE
+    if not low < scale < high:
+        raise WaveformError(f"the held readings scale by {scale:.4g}, outside {low:g} to {high:g}; the clocked "
+                            "calibration or the held phase was not settled")
+    plan = STEP_AT_0C * (temp + 273.15) / 273.15
+    for bit, step in enumerate(bit_steps):
+        if not STEP_BOUNDS[0] * plan < step < STEP_BOUNDS[1] * plan:
+            raise WaveformError(f"bit {bit} steps the offset by {step * 1e3:.4g} mV, outside "
+                                f"{STEP_BOUNDS[0] * plan * 1e3:.3g} to {STEP_BOUNDS[1] * plan * 1e3:.3g} mV at {temp:g} C")
+
+
+def figures(outputs, grounds, temp):
     clocked, step = clocked_offsets(outputs, CYCLES)
     offsets, scale = offsets_by_code(clocked, grounds, HELD_CODES)
     codes = range(trim_search.TOP_CODE + 1)
@@ -272,6 +294,7 @@ def figures(outputs, grounds):
     for bit in range(trim_search.BITS):
         pairs = [(offsets[code] - offsets[code | 1 << bit]) / (1 << bit) for code in codes if not code >> bit & 1]
         bit_steps.append(sum(pairs) / len(pairs))
+    check_calibration(scale, bit_steps, temp)
     lsb = sum(bit_steps) / len(bit_steps)
     adjacent = [offsets[code] - offsets[code + 1] for code in codes[:-1]]
 
@@ -310,7 +333,7 @@ def main():
         return 1
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        values = figures(*read(folder / "offset_waves.txt"))
+        values = figures(*read(folder / "offset_waves.txt"), float(os.environ["SIGNOFF_TEMP"]))
     except WaveformError as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1

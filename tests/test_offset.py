@@ -62,10 +62,10 @@ def write(path, outputs, grounds, swap=False):
     return path
 
 
-def figures_of(tmp_path, name, **options):
+def figures_of(tmp_path, name, temp=27.0, **options):
     parameters = case(name)
     path = write(tmp_path / "offset_waves.txt", *waveforms(parameters), **options)
-    return parameters, offset.figures(*offset.read(path))
+    return parameters, offset.figures(*offset.read(path), temp)
 
 
 def test_known_offset_reads_back(tmp_path):
@@ -97,6 +97,22 @@ def test_offset_beyond_the_range_is_left(tmp_path):
 def test_swapped_outputs_are_caught(tmp_path):
     with pytest.raises(WaveformError, match="reversed sign"):
         figures_of(tmp_path, "known", swap=True)
+
+
+def test_garbled_calibration_fails(tmp_path):
+    with pytest.raises(WaveformError, match="held readings scale by 0.6"):
+        figures_of(tmp_path, "garbled_calibration")
+
+
+def test_step_far_from_plan_fails(tmp_path):
+    with pytest.raises(WaveformError, match="bit 0 steps"):
+        figures_of(tmp_path, "tiny_steps")
+
+
+def test_step_bound_follows_temperature(tmp_path):
+    figures_of(tmp_path, "hot_steps", temp=70.0)
+    with pytest.raises(WaveformError, match="at 0 C"):
+        figures_of(tmp_path, "hot_steps", temp=0.0)
 
 
 def test_garbled_waveform_fails():

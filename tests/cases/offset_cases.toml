@@ -27,3 +27,32 @@ step_mv = 1.9
 carry_lsb = 1.0
 dac_step_v = 0.1
 held_scale = 1.0
+
+# a calibration far from Cs1 over Cs1 and its parasitics, as when cmfb1 had not settled within rst
+[garbled_calibration]
+offset_mv = 2.1
+fullscale_plus_mv = 2.1
+fullscale_minus_mv = 2.1
+step_mv = 1.7
+carry_lsb = 1.0
+dac_step_v = 0.1
+held_scale = 0.6
+
+[tiny_steps]
+offset_mv = 0.5
+fullscale_plus_mv = 0.5
+fullscale_minus_mv = 0.5
+step_mv = 0.04
+carry_lsb = 1.0
+dac_step_v = 0.1
+held_scale = 1.02
+
+# inside the bounds at 70 C (1.13 to 2.83 mV), above them at 0 C (0.9 to 2.25 mV)
+[hot_steps]
+offset_mv = 1.0
+fullscale_plus_mv = 1.0
+fullscale_minus_mv = 1.0
+step_mv = 2.5
+carry_lsb = 1.0
+dac_step_v = 0.1
+held_scale = 1.02
