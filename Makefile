@@ -12,7 +12,7 @@ JOBS ?= 8
 .PHONY: all netlists test clean dc_sweep crossings sndr_sweep datasheet
 
 # whole circuit at typical: ones density and power
-all: netlists
+all: netlists layout
 	signoff sim signoff/modulator.toml modulator --corner typ --out build/main
 
 # the configurations run side by side; each one's report is printed whole once all have ended
@@ -23,7 +23,8 @@ test: netlists
 	@status=0; pids=""; \
 	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; exit $$status
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	echo; echo "open rows (signoff/pending):"; cat signoff/pending; exit $$status
 
 netlists: $(NETLISTS)
 
