@@ -1,7 +1,7 @@
 Crossings
 =========
 
-Each block's shortest bench runs once at the crossings of process, supply, temperature and passives that the specification's ranges allow, from crossings/crossings.toml, which CI does not run. Made by ``make crossings`` (tools/sweep.py). Every case below gives its command and the lines that ``signoff sim`` printed, failures too.
+Each block's shortest bench runs once at the crossings of process, supply, temperature and passives that the specification's ranges allow, from crossings/crossings.toml, which CI does not run. Made by ``make crossings`` (tools/sweep.py). Every case below gives its command and the lines that ``signoff sim`` printed, failures too. The record was made on revision f244772, whose cells, layout, benches and crossings are those of 827060a. Whether that tree held uncommitted changes was not recorded.
 
 slow_cold
 ---------

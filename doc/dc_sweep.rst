@@ -3,6 +3,8 @@ DC sweep of the whole circuit
 
 The modulator bench runs the whole circuit on transistors for 400 cycles after reset at each DC input and corner, against the ideal loop over the same cycles, with the extracted ota1 and every other block on its schematic. Made by ``make dc_sweep`` (tools/sweep.py), one run a case with the command ``signoff sim signoff/modulator.toml modulator --corner CORNER -D pins=INPUT``, unless the result names another run of the same bench and deck (a file source.txt in the case's folder). A run that stopped gives the last line its bench printed. Reruns counts the runs that the bench made again after a numerical stop.
 
+Every case was run on the circuit of revision b4587d2, whose cells, ota1 layout and bench step control are unchanged through 1d1746f, which recorded the last four cases. That is the circuit before ota1 was resized for noise (49aafbf and 827060a), so this record does not describe the present circuit.
+
 .. list-table::
    :header-rows: 1
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation. A second pass over the plan and the specification added cases S1 to S3. A review of the first whole-circuit landing added L1 to L6, and a review of the plan for corners, mismatch, layout, model and logic added P1 to P3. Each finding is listed with the fix taken in the design and the run or test that covers it.
+The plan was reviewed before design work by reading it against the specification and working estimates from its figures, with a few lines of Python stepping the ideal loop. No circuit was simulated in that review. A second pass over the plan and the specification added cases S1 to S3. A review of the first whole-circuit landing added L1 to L6, and a review of the plan for corners, mismatch, layout, model and logic added P1 to P3. Each finding is listed with the fix taken in the design and the run or test that covers it.
 
 .. list-table::
    :header-rows: 1

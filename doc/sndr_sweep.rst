@@ -3,7 +3,7 @@ SNDR against input level
 
 The model of the modulator was run with its parameters from the block simulations of model_sndr (extracted ota1, the other blocks from their schematics) for a coherent sine near 370 Hz of 524,288 points, Hann window, band 0.5 Hz to 1 kHz. Thermal and flicker noise are estimates from ngspice .noise, because ngspice has no periodic noise analysis. The overload point is the first level above the best SNDR at which SNDR lies 6 dB or more below the best.
 
-The record was made by ``make sndr_sweep`` on revision 827060a-dirty.
+The record was made by ``make sndr_sweep`` on a tree of revision 827060a with uncommitted changes (827060a-dirty), which were not recorded.
 
 Summary
 -------
