@@ -15,12 +15,12 @@ C {iopin.sym} -300 280 0 0 {name=p7 lab=trim1}
 C {iopin.sym} -300 320 0 0 {name=p8 lab=trim0}
 C {iopin.sym} -300 360 0 0 {name=p9 lab=outp}
 C {iopin.sym} -300 400 0 0 {name=p10 lab=outn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MD l=10u w=9.5u ng=19 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MD l=10u w=8.5u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 30 0 0 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 220 -30 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {19 unit fingers, so the LSB (2 units) is 2/19 of ibias, about 1.6 mV at 0 C} 240 40 0 0 0.2 0.2 {}
+T {17 unit fingers, so the LSB (2 units) is 2/17 of ibias, about 1.7 mV at 0 C, so that mismatch leaves 23 mV of range each way} 240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MU0 l=10u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 30 0 0 {name=l5 sig_type=std_logic lab=s0}
 C {lab_pin.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=ibias}

@@ -169,6 +169,12 @@ Trim step 30 % above plan
 Offset sample stopped in the supply ramp (slow_cold)
    With the 120 um input pair, sample 5 at slow_cold stopped with "timestep too small" at 5.37 us, halfway up the supply ramp, where the ramp pacer held the step near 25 ns. The pacer now holds it near 12 ns (a sine of 0.5 us), and all 80 samples ran, at a mean of 34.2 s of CPU a sample at slow_cold against 32.5 s before.
 
+Held scale of 0.87 to 0.92 on some offset samples (slow_hot)
+   The offset bench scales its held readings by the clocked offset change from code 11111 to 10000, and the 11111 cycle was the first cycle after rst fell. That cycle also carries the step that the reset switches' charge leaves on the first integrator, which differs from sample to sample with mismatch, so samples 5, 6 and 12 at slow_hot read held scales of 0.94, 0.92 and 0.97 against 0.99 to 1.03 for the others (schematic, with the trim DAC of 19 fingers) and their trim steps read low by as much. The release cycle is now left out like every cycle after a code change, and the 11111 cycle follows a change cycle at the end of the clocked part. The same six samples then read 1.012 to 1.015, and a sample whose held scale lies outside 0.95 to 1.10 or whose bit steps lie outside 0.6 to 1.5 times the planned step fails.
+
+Trim range below 23 mV at slow_cold
+   The 120 um input pair raised gm1, so one unit of the trim DAC moved the offset less and the smallest range at slow_cold was 22.37 mV in the clean-clone CI run of 827060a (21.5 to 25.4 mV over 20 samples on the schematic with the corrected calibration), against the 23 mV that the specification gives. The DAC's diode went from 19 to 17 unit fingers, which scales every step by 1.12: 24.2 to 28.6 mV at slow_cold on the schematic. A project row (trim_range) now holds every sample at every corner to 23 mV.
+
 Benches
 -------
 
