@@ -19,6 +19,9 @@ all: netlists layout
 test: netlists
 	python3 -m pytest -q tests
 	python3 tools/kit_rules.py build/layout/ota1.gds
+	python3 tools/nwell.py build/layout/ota1.gds --schematic build/cells/ota1.spice
+	signoff extract signoff/ota1.toml
+	python3 tools/symmetry.py build/extracted/ota1.spice --max-percent 5 --max-coupling 1
 	@mkdir -p build/logs
 	@status=0; pids=""; \
 	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; done; \

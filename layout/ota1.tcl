@@ -52,6 +52,7 @@ set margin 0.6
 set resistor_segments 14
 set resistor_pitch 1.2
 set riser_pitch 0.8
+set cross_reach 0.7
 
 set partner {foldp foldn outp outn sp sn inp inn gnp gnn gnp_b gnn_b gpp gpn
     gpp_b gpn_b x1_tail x2_tail x1_mirror x2_mirror x3_tail x4_tail x3_mirror
@@ -124,9 +125,10 @@ proc mos {inst model w l nf conn} {
 proc transistor {inst key source drain gate {flip 0}} {
     lassign [dict get $::size $key] model w l nf
     mos $inst $model [finger_width $key] $l $nf 1
+    # an even finger count reads the same both ways, so only an odd one flips
     set strips {}
     for {set k 0} {$k <= $nf} {incr k} {
-        lappend strips [expr {($k + $flip) % 2 ? $drain : $source}]
+        lappend strips [expr {($k + $flip * ($nf % 2)) % 2 ? $drain : $source}]
     }
     dict set ::cells $inst strips $strips
     dict set ::cells $inst gates [list $gate]
@@ -141,9 +143,30 @@ proc array_of {inst model w l strips gates} {
     return $inst
 }
 
-proc dummy {inst key net} {
+proc dummy {key net} {
     lassign [dict get $::size $key] model w l nf
+    set inst dummy_[incr ::dummies]
     return [array_of $inst $model [finger_width $key] $l [list $net $net] [list $net]]
+}
+
+# two devices of one size in a common centroid, finger by finger: drain
+# strips alternate between the two and the first drain takes both ends, so
+# the fingers run ABBA ABBA and the first drain has one strip more
+proc centroid {inst first second source gate {fingers ""}} {
+    lassign $first key_a drain_a
+    lassign $second key_b drain_b
+    if {[dict get $::size $key_a] ne [dict get $::size $key_b]} {
+        error "$key_a and $key_b differ in size, so they cannot share a centroid"
+    }
+    lassign [dict get $::size $key_a] model w l nf
+    if {$fingers ne ""} {set nf $fingers}
+    if {$nf % 2} {error "$key_a has $nf fingers, and a centroid needs an even count"}
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {$k} {lappend strips $source}
+        lappend strips [expr {$k % 2 ? $drain_b : $drain_a}]
+    }
+    return [array_of $inst $model [finger_width $key_a] $l $strips [list $gate]]
 }
 
 # fingers in pairs that share a drain, one pair pattern letter each
@@ -240,13 +263,23 @@ proc place_row {index items y} {
     return $top
 }
 
-# channels hold a tap strip at the bottom, then one track per net, lowest
-# for the nets that only the row below reaches
+# channels hold a tap strip at the bottom, then the tracks: lowest for the
+# nets that only the row below reaches, highest for those of the row above
 proc declare {channel net side} {
     dict lappend ::declared $channel [list $net $side]
 }
 
-proc channel_nets {index} {
+proc counterpart {net} {
+    if {[dict exists $::partner $net]} {return [dict get $::partner $net]}
+    foreach {p n} $::partner {
+        if {$n eq $net} {return $p}
+    }
+    return ""
+}
+
+# the two halves of a pair take two neighbouring tracks and change places
+# where they cross, so each half sees both neighbours over the same length
+proc assign_slots {index} {
     set below {}
     set above {}
     if {[dict exists $::declared $index]} {
@@ -255,45 +288,60 @@ proc channel_nets {index} {
             if {$side eq "up"} {lappend below $net} else {lappend above $net}
         }
     }
-    set below [mirrored [lsort -unique $below]]
-    set above [mirrored [lsort -unique $above]]
-    set order {}
-    foreach net $below {if {$net ni $above} {lappend order $net}}
-    foreach net $below {if {$net in $above} {lappend order $net}}
-    foreach net $above {if {$net ni $below} {lappend order $net}}
-    return $order
-}
-
-# p side nets first and their n side partners last, in mirror order, so
-# that no two partners run side by side
-proc mirrored {nets} {
-    set first {}
-    set middle {}
-    set last {}
+    set nets [lsort -unique [concat $below $above]]
+    set ranked {}
     foreach net $nets {
-        if {[dict exists $::partner $net]} {
-            lappend first $net
-            if {[dict get $::partner $net] in $nets} {
-                set last [linsert $last 0 [dict get $::partner $net]]
-            }
-        } elseif {$net ni [dict values $::partner]} {
-            lappend middle $net
+        set other [counterpart $net]
+        if {$other ne "" && $other in $nets} {
+            if {![dict exists $::partner $net]} continue
+            set group [list $net $other]
+        } else {
+            set group [list $net]
         }
+        set up 0
+        set down 0
+        foreach member $group {
+            if {$member in $below} {set up 1}
+            if {$member in $above} {set down 1}
+        }
+        lappend ranked [list [expr {$up && $down ? 1 : ($up ? 0 : 2)}] $group]
     }
-    foreach net $nets {
-        if {$net in [dict values $::partner] && $net ni $last} {lappend last $net}
+    set slot 0
+    foreach item [lsort -integer -index 0 $ranked] {
+        set group [lindex $item 1]
+        foreach member $group {dict set ::slot_of [list $index $member] $slot}
+        if {[llength $group] == 2} {dict set ::pair_in [list $index [lindex $group 0]] [lindex $group 1]}
+        incr slot [llength $group]
     }
-    return [concat $first $middle $last]
+    dict set ::slot_count $index $slot
 }
 
 proc channel_height {index} {
-    set count [llength [channel_nets $index]]
+    set count [expr {[dict exists $::slot_count $index] ? [dict get $::slot_count $index] : 0}]
     return [expr {$::tap_zone + $count * $::pitch + $::gate_zone + $::margin}]
 }
 
-proc track_y {channel net} {
-    set k [lsearch -exact [channel_nets $channel] $net]
-    return [expr {[dict get $::channel_bottom $channel] + $::tap_zone + ($k + 0.5) * $::pitch}]
+proc slot_y {channel slot} {
+    return [expr {[dict get $::channel_bottom $channel] + $::tap_zone + ($slot + 0.5) * $::pitch}]
+}
+
+# the p half runs low left of the crossing and the n half low right of it
+proc paired_in {channel net} {
+    if {[dict exists $::pair_in [list $channel $net]]} {return [list $net [dict get $::pair_in [list $channel $net]]]}
+    set other [counterpart $net]
+    if {$other ne "" && [dict exists $::pair_in [list $channel $other]]} {return [list $other $net]}
+    return ""
+}
+
+proc track_y {channel net x} {
+    set slot [dict get $::slot_of [list $channel $net]]
+    set pair [paired_in $channel $net]
+    if {$pair ne ""} {
+        set cross [dict get $::cross [list $channel [lindex $pair 0]]]
+        set low [expr {$net eq [lindex $pair 0] ? $x < $cross : $x > $cross}]
+        if {!$low} {incr slot}
+    }
+    return [slot_y $channel $slot]
 }
 
 # taps and wells
@@ -319,12 +367,127 @@ proc stub {layer x y1 y2 half} {
     rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
 }
 
+# vertical extent of a stub, taking either track of a pair
+proc stub_span {channel net y side} {
+    set slot [dict get $::slot_of [list $channel $net]]
+    set low [slot_y $channel $slot]
+    set high [expr {[paired_in $channel $net] ne "" ? [slot_y $channel [expr {$slot + 1}]] : $low}]
+    if {$side eq "down"} {
+        return [list [expr {$low - 0.15}] [expr {max($y, $high)}]]
+    }
+    return [list [expr {min($y, $low)}] [expr {$high + 0.15}]]
+}
+
+# each pair crosses at the free spot nearest the middle, clear of every stub
+# and of the pair's own risers from the caps
+proc choose_crossings {} {
+    global cross_reach
+    dict for {key other} $::pair_in {
+        lassign $key channel net
+        set reach {}
+        foreach pin $::pins {
+            lassign $pin pin_channel pin_net x
+            if {$pin_channel != $channel} continue
+            if {$pin_net eq $net} {lappend reach $x}
+            if {$pin_net eq $other} {lappend reach [expr {-$x}]}
+        }
+        set reach [lsort -real $reach]
+        if {[lindex $reach end] <= -0.36 || [lindex $reach 0] >= 0.36} {
+            dict set ::cross $key 0.0
+            dict set ::one_side $key [expr {[lindex $reach 0] < 0 ? -1 : 1}]
+            continue
+        }
+        set slot [dict get $::slot_of $key]
+        set band_low [expr {[slot_y $channel $slot] - 0.36}]
+        set band_high [expr {[slot_y $channel [expr {$slot + 1}]] + 0.36}]
+        set blocked {}
+        foreach pin $::pins {
+            lassign $pin pin_channel pin_net x y side
+            if {$pin_channel != $channel} continue
+            if {$side eq "riser"} {
+                if {$pin_net ni [list $net $other]} continue
+                set span [list [expr {$band_low - 1}] [expr {$band_high + 1}]]
+            } else {
+                set span [stub_span $channel $pin_net $y $side]
+            }
+            if {[lindex $span 0] < $band_high && $band_low < [lindex $span 1]} {lappend blocked $x}
+        }
+        for {set k 0} {1} {incr k} {
+            set x [snap [expr {($k % 2 ? -1 : 1) * (($k + 1) / 2) * 0.1}]]
+            set free 1
+            foreach used $blocked {
+                if {abs($used - $x) < $cross_reach + 0.51} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} break
+        }
+        dict set ::cross $key $x
+    }
+}
+
+# the p half steps up on Metal2 at the crossing, and the n half steps down
+# beside it and passes under on Metal1
+proc pair_track {channel p n xs} {
+    global cross_reach
+    set cross [dict get $::cross [list $channel $p]]
+    set slot [dict get $::slot_of [list $channel $p]]
+    set low_y [slot_y $channel $slot]
+    set high_y [slot_y $channel [expr {$slot + 1}]]
+    set first [lindex $xs 0]
+    set last [lindex $xs end]
+    set step $cross_reach
+
+    set left [expr {$first < $cross}]
+    set right [expr {$last > $cross}]
+    if {$left} {
+        set end [expr {$right ? $cross + 0.15 : $last + 0.25}]
+        rect metal3 [expr {$first - 0.25}] [expr {$low_y - 0.15}] $end [expr {$low_y + 0.15}]
+    }
+    if {$right} {
+        set start [expr {$left ? $cross - 0.15 : $first - 0.25}]
+        rect metal3 $start [expr {$high_y - 0.15}] [expr {$last + 0.25}] [expr {$high_y + 0.15}]
+    }
+    if {$left && $right} {
+        square via2 $cross $low_y 0.15
+        square via2 $cross $high_y 0.15
+        stub metal2 $cross $low_y $high_y 0.1
+    }
+    set label_x [expr {$first - 0.2}]
+    dict set ::label_at $p [list metal3 $label_x [expr {$left ? $low_y : $high_y}]]
+
+    set first [expr {-[lindex $xs end]}]
+    set last [expr {-[lindex $xs 0]}]
+    set left [expr {$first < $cross}]
+    set right [expr {$last > $cross}]
+    if {$left} {
+        set end [expr {$right ? $cross - $step + 0.15 : $last + 0.25}]
+        rect metal3 [expr {$first - 0.25}] [expr {$high_y - 0.15}] $end [expr {$high_y + 0.15}]
+    }
+    if {$right} {
+        set start [expr {$left ? $cross + $step - 0.15 : $first - 0.25}]
+        rect metal3 $start [expr {$low_y - 0.15}] [expr {$last + 0.25}] [expr {$low_y + 0.15}]
+    }
+    if {$left && $right} {
+        square via2 [expr {$cross - $step}] $high_y 0.15
+        stub metal2 [expr {$cross - $step}] $low_y $high_y 0.1
+        square via1 [expr {$cross - $step}] $low_y 0.15
+        rect metal1 [expr {$cross - $step}] [expr {$low_y - 0.1}] [expr {$cross + $step}] [expr {$low_y + 0.1}]
+        square via1 [expr {$cross + $step}] $low_y 0.15
+        square via2 [expr {$cross + $step}] $low_y 0.15
+        stub metal2 [expr {$cross + $step}] [expr {$low_y - 0.25}] [expr {$low_y + 0.25}] 0.15
+    }
+    dict set ::label_at $n [list metal3 [expr {$first - 0.2}] [expr {$left ? $high_y : $low_y}]]
+}
+
 proc route {} {
     global pins
     set tracks {}
+    set stubs {}
     foreach pin $pins {
         lassign $pin channel net x y side
-        set ty [track_y $channel $net]
+        set ty [track_y $channel $net $x]
         switch $side {
             up {
                 stub metal2 $x $y [expr {$ty + 0.15}] 0.1
@@ -340,6 +503,28 @@ proc route {} {
             }
         }
         dict lappend tracks [list $channel $net] $x
+        if {$side ne "riser"} {
+            dict lappend stubs [list $channel $net] [list $x [expr {min($y, $ty) - 0.15}] [expr {max($y, $ty) + 0.15}]]
+        }
+    }
+
+    # two stubs of one net closer than the Metal2 space are filled in between
+    dict for {key spans} $stubs {
+        foreach a $spans {
+            foreach b $spans {
+                lassign $a xa a1 a2
+                lassign $b xb b1 b2
+                if {$xb <= $xa || $xb - $xa >= 0.51} continue
+                set low [expr {max($a1, $b1)}]
+                set high [expr {min($a2, $b2)}]
+                if {$high < $low + 0.3 && $low - $high < 0.51} {
+                    set middle [expr {($low + $high) / 2.0}]
+                    set low [expr {min($low, $middle - 0.15)}]
+                    set high [expr {max($high, $middle + 0.15)}]
+                }
+                if {$high > $low} {rect metal2 [expr {$xa - 0.1}] $low [expr {$xb + 0.1}] $high}
+            }
+        }
     }
 
     set channels_of {}
@@ -353,66 +538,121 @@ proc route {} {
     foreach pin $pins {
         lassign $pin channel net x y side
         if {$side eq "riser"} {
-            lappend taken [list $x [expr {[track_y $channel $net] - 0.15}] [expr {$y + 0.15}]]
+            lappend taken [list $x [expr {[track_y $channel $net $x] - 0.15}] [expr {$y + 0.15}]]
+        }
+    }
+    dict for {key cross} $::cross {
+        if {[dict exists $::one_side $key]} continue
+        lassign $key channel net
+        set slot [dict get $::slot_of $key]
+        set low [expr {[slot_y $channel $slot] - 0.15}]
+        set high [expr {[slot_y $channel [expr {$slot + 1}]] + 0.15}]
+        foreach offset [list -$::cross_reach 0 $::cross_reach] {
+            lappend taken [list [expr {$cross + $offset}] $low $high]
         }
     }
 
-    # each riser goes to the free column nearest the middle of its pins, and
-    # an n side riser first tries the mirror image of its partner's
-    set order {}
+    # risers come in mirror images: a pair's halves at x and -x, and any
+    # other net either on the middle line or at both x and -x, each at the
+    # free columns nearest the middle of the pins
+    set groups {}
+    set grouped {}
     dict for {net channels} $channels_of {
-        if {[llength $channels] < 2 || $net in $order} continue
-        lappend order $net
-        if {[dict exists $::partner $net]} {
-            set other [dict get $::partner $net]
-            if {[dict exists $channels_of $other] && [llength [dict get $channels_of $other]] > 1} {
-                lappend order $other
+        if {[llength $channels] < 2 || $net in $grouped} continue
+        set other [counterpart $net]
+        if {$other ne "" && [dict exists $channels_of $other] && [llength [dict get $channels_of $other]] > 1} {
+            set group [expr {[dict exists $::partner $net] ? [list $net $other] : [list $other $net]}]
+        } else {
+            set group [list $net]
+        }
+        lappend groups $group
+        lappend grouped {*}$group
+    }
+    foreach group $groups {
+        set spans {}
+        foreach net $group {
+            set ys {}
+            foreach channel [dict get $channels_of $net] {
+                set slot [dict get $::slot_of [list $channel $net]]
+                lappend ys [slot_y $channel $slot]
+                if {[paired_in $channel $net] ne ""} {lappend ys [slot_y $channel [expr {$slot + 1}]]}
+            }
+            set ys [lsort -real $ys]
+            lappend spans [list [expr {[lindex $ys 0] - 0.15}] [expr {[lindex $ys end] + 0.15}]]
+        }
+        set net [lindex $group 0]
+        set xs [lsort -real [dict get $pin_xs $net]]
+        set middle [lindex $xs [expr {[llength $xs] / 2}]]
+        set sign [expr {$middle < 0 ? -1 : 1}]
+        foreach channel [dict get $channels_of $net] {
+            set pair [paired_in $channel $net]
+            if {$pair ne "" && [dict exists $::one_side [list $channel $net]]} {
+                set sign [dict get $::one_side [list $channel $net]]
             }
         }
-    }
-    set placed {}
-    foreach net $order {
-        set channels [dict get $channels_of $net]
-        set ys {}
-        foreach channel $channels {lappend ys [track_y $channel $net]}
-        set ys [lsort -real $ys]
-        set low [expr {[lindex $ys 0] - 0.15}]
-        set high [expr {[lindex $ys end] + 0.15}]
-        set xs [lsort -real [dict get $pin_xs $net]]
-        set middle [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $::riser_pitch) * $::riser_pitch}]
-        foreach {p n} $::partner {
-            if {$n eq $net && [dict exists $placed $p]} {set middle [expr {-[dict get $placed $p]}]}
-        }
+        set base [expr {round(abs($middle) / $::riser_pitch)}]
         for {set k 0} {1} {incr k} {
-            set rx [expr {$middle + ($k % 2 ? -1 : 1) * (($k + 1) / 2) * $::riser_pitch}]
+            set step [expr {$base + ($k % 2 ? -1 : 1) * (($k + 1) / 2)}]
+            if {$step < 0 || ($step == 0 && [llength $group] == 2)} continue
+            set rx [expr {$sign * $step * $::riser_pitch}]
+            set columns [expr {$step == 0 ? [list $rx] : [list $rx [expr {-$rx}]]}]
             set free 1
-            foreach used $taken {
-                lassign $used ux uy1 uy2
-                if {abs($rx - $ux) < $::riser_pitch - 0.01 && $low < $uy2 + 0.3 && $uy1 < $high + 0.3} {
-                    set free 0
-                    break
+            foreach column $columns span [expr {[llength $spans] == 2 ? $spans : [list [lindex $spans 0] [lindex $spans 0]]}] {
+                if {$column eq ""} continue
+                lassign $span low high
+                foreach used $taken {
+                    lassign $used ux uy1 uy2
+                    if {abs($column - $ux) < $::riser_pitch - 0.01 && $low < $uy2 + 0.3 && $uy1 < $high + 0.3} {
+                        set free 0
+                        break
+                    }
                 }
             }
             if {$free} break
         }
-        lappend taken [list $rx $low $high]
-        dict set placed $net $rx
-        foreach channel $channels {
-            set ty [track_y $channel $net]
-            dict lappend tracks [list $channel $net] $rx
-            square via3 $rx $ty 0.15
+        if {[llength $group] == 2} {
+            set assignment [list [list [lindex $group 0] $rx] [list [lindex $group 1] [expr {-$rx}]]]
+        } else {
+            set assignment {}
+            foreach column $columns {lappend assignment [list $net $column]}
         }
-        stub metal4 $rx $low $high 0.15
-        dict set ::risers $net [list $rx [expr {([lindex $ys 0] + [lindex $ys 1]) / 2.0}]]
+        foreach entry $assignment {
+            lassign $entry net column
+            set vias {}
+            foreach channel [dict get $channels_of $net] {
+                set ty [track_y $channel $net $column]
+                lappend vias $ty
+                dict lappend tracks [list $channel $net] $column
+                square via3 $column $ty 0.15
+            }
+            set vias [lsort -real $vias]
+            lappend taken [list $column [expr {[lindex $vias 0] - 0.15}] [expr {[lindex $vias end] + 0.15}]]
+            stub metal4 $column [expr {[lindex $vias 0] - 0.15}] [expr {[lindex $vias end] + 0.15}] 0.15
+            dict set ::risers $net [list $column [expr {([lindex $vias 0] + [lindex $vias 1]) / 2.0}]]
+        }
     }
 
+    # pairs as mirror images of each other, and every other net mirrored
+    # about the middle so that it couples alike to both halves
     dict for {key xs} $tracks {
         lassign $key channel net
-        set xs [lsort -real $xs]
-        set ty [track_y $channel $net]
-        rect metal3 [expr {[lindex $xs 0] - 0.25}] [expr {$ty - 0.15}] [expr {[lindex $xs end] + 0.25}] [expr {$ty + 0.15}]
+        set pair [paired_in $channel $net]
+        if {$pair ne ""} {
+            lassign $pair p n
+            if {$net ne $p} continue
+            set all $xs
+            if {[dict exists $tracks [list $channel $n]]} {
+                foreach x [dict get $tracks [list $channel $n]] {lappend all [expr {-$x}]}
+            }
+            pair_track $channel $p $n [lsort -real $all]
+            continue
+        }
+        set reach 0
+        foreach x $xs {set reach [expr {max($reach, abs($x))}]}
+        set ty [track_y $channel $net 0]
+        rect metal3 [expr {-$reach - 0.25}] [expr {$ty - 0.15}] [expr {$reach + 0.25}] [expr {$ty + 0.15}]
         if {![dict exists $::label_at $net]} {
-            dict set ::label_at $net [list metal3 [expr {[lindex $xs 0] - 0.2}] $ty]
+            dict set ::label_at $net [list metal3 [expr {-$reach - 0.2}] $ty]
         }
     }
     dict for {net place} $::risers {
@@ -426,7 +666,7 @@ proc check_stubs {} {
     foreach pin $::pins {
         lassign $pin channel net x y side
         if {$side eq "riser"} continue
-        set ty [track_y $channel $net]
+        set ty [track_y $channel $net $x]
         lappend spans [list $channel $net $x [expr {min($y, $ty) - 0.15}] [expr {max($y, $ty) + 0.15}]]
     }
     set count 0
@@ -448,46 +688,66 @@ proc check_stubs {} {
 load ota1 -force
 set cells {}
 set parked 0
+set dummies 0
 set declared {}
+set slot_of {}
+set slot_count {}
+set pair_in {}
+set cross {}
+set one_side {}
 set risers {}
 set label_at {}
 set pins {}
 
-lassign [dict get $size M3] model width length fingers
-set sinks [string repeat AB [expr {$fingers / 2}]]
-lassign [paired $sinks {A {foldp nbias} B {foldn nbias}} vss] strips gates
-set row0 [list [dummy sink_dummy_left M3 vss] \
-    [array_of sinks nmos [finger_width M3] $length $strips [list nbias]] \
-    [dummy sink_dummy_right M3 vss]]
+# folding sinks in two common centroids, the first ending in foldp and the
+# second in foldn, so that both have the same number of drain strips
+set fingers [lindex [dict get $size M3] 3]
+set first [expr {$fingers > 2 ? 2 * (($fingers + 3) / 4) : $fingers}]
+set sinks [list [centroid sinks {M3 foldp} {M4 foldn} vss nbias $first]]
+if {$fingers > $first} {
+    lappend sinks [centroid sinks_end {M4 foldn} {M3 foldp} vss nbias [expr {$fingers - $first}]]
+}
+set row0 [list [dummy M3 vss] {*}$sinks [dummy M4 vss]]
 
 set row1 [list \
     [transistor x3_M5 bp.M5 vss x3_tail nbias] \
     [transistor MB3 MB3 vss nbias nbias] \
+    [dummy bp.M1 vss] \
     [transistor x3_M1 bp.M1 x3_tail x3_mirror vrp] \
     [transistor x3_M2 bp.M2 x3_tail gpp_b sp] \
+    [dummy bp.M2 vss] \
     [transistor x1_M3 bn.M3 vss x1_mirror x1_mirror] \
     [transistor x1_M4 bn.M4 vss gnp_b x1_mirror] \
     [transistor x1_M6 bn.M6 vss vss gnp_b] \
+    [dummy M5 vss] \
     [transistor M5 M5 foldp outp gnp] \
     [transistor M6 M6 foldn outn gnn 1] \
+    [dummy M6 vss] \
     [transistor x2_M6 bn.M6 vss vss gnn_b 1] \
     [transistor x2_M4 bn.M4 vss gnn_b x2_mirror 1] \
     [transistor x2_M3 bn.M3 vss x2_mirror x2_mirror 1] \
+    [dummy bp.M2 vss] \
     [transistor x4_M2 bp.M2 x4_tail gpn_b sn 1] \
     [transistor x4_M1 bp.M1 x4_tail x4_mirror vrp 1] \
+    [dummy bp.M1 vss] \
     [transistor MB5 MB5 vss vrp nbias 1] \
     [transistor x4_M5 bp.M5 vss x4_tail nbias 1]]
 
+# the booster_p cascodes share one well on vrp, where booster_p holds their sources
 set row2 [list {well vdd} \
     [transistor x3_M3 bp.M3 vdd x3_mirror x3_mirror] \
     [transistor x3_M4 bp.M4 vdd gpp_b x3_mirror] \
+    [dummy bn.M1 vdd] \
     [transistor x1_M1 bn.M1 x1_tail x1_mirror vrn] \
     [transistor x1_M2 bn.M2 x1_tail gnp_b foldp] \
-    {well sp} [transistor M7 M7 sp outp gpp] \
-    {well sn} [transistor M8 M8 sn outn gpn 1] \
+    [dummy bn.M2 vdd] \
+    {well vrp} [dummy M7 vrp] [transistor M7 M7 sp outp gpp] \
+    [transistor M8 M8 sn outn gpn 1] [dummy M8 vrp] \
     {well vdd} \
+    [dummy bn.M2 vdd] \
     [transistor x2_M2 bn.M2 x2_tail gnn_b foldn 1] \
     [transistor x2_M1 bn.M1 x2_tail x2_mirror vrn 1] \
+    [dummy bn.M1 vdd] \
     [transistor x4_M4 bp.M4 vdd gpn_b x4_mirror 1] \
     [transistor x4_M3 bp.M3 vdd x4_mirror x4_mirror 1]]
 
@@ -495,20 +755,24 @@ set row2 [list {well vdd} \
 lassign [dict get $size M1] model width length fingers
 set pattern [string repeat ABBA [expr {$fingers / 4}]]
 lassign [paired $pattern {A {foldn inp} B {foldp inn}} tail] strips gates
-set row3 [list {well tail} [dummy pair_dummy_left M1 tail] \
+set row3 [list {well tail} [dummy M1 tail] \
     [array_of pair pmos [finger_width M1] $length $strips $gates] \
-    [dummy pair_dummy_right M1 tail]]
+    [dummy M1 tail]]
 
+# current sources in two common centroids, the first ending in sn and the
+# second in sp, so that sp and sn have the same number of drain strips
 set row4 [list {well vdd} \
     [transistor x1_M5 bn.M5 vdd x1_tail ibias] \
     [transistor MB4 MB4 vdd vrn ibias] \
     [transistor MB1 MB1 vdd ibias ibias] \
-    [transistor M9 M9 vdd sp ibias] \
-    [transistor M10 M10 vdd sp ctrl] \
-    [transistor MT MT vdd tail ibias] \
-    [transistor M12 M12 vdd sn ctrl 1] \
-    [transistor M11 M11 vdd sn ibias 1] \
-    [transistor MB2 MB2 vdd nbias ibias 1] \
+    [transistor MB2 MB2 vdd nbias ibias] \
+    [dummy M11 vdd] \
+    [centroid fixed_sources {M11 sn} {M9 sp} vdd ibias] \
+    [dummy M9 vdd] \
+    [dummy M10 vdd] \
+    [centroid trimmed_sources {M10 sp} {M12 sn} vdd ctrl] \
+    [dummy M12 vdd] \
+    [transistor MT MT vdd tail ibias 1] \
     [transistor x2_M5 bn.M5 vdd x2_tail ibias 1]]
 
 # cmfb1 switches
@@ -577,6 +841,7 @@ foreach cap $cap_list {
     declare $count $top up
     declare $count $bottom up
 }
+for {set index 0} {$index <= $count} {incr index} {assign_slots $index}
 
 # rows bottom up
 set y 0
@@ -665,6 +930,7 @@ foreach cap $cap_list {
 }
 
 # wiring
+choose_crossings
 set clashes [check_stubs]
 route
 
@@ -678,6 +944,14 @@ foreach net $ports {
     box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
     label $net c $layer
     port make
+}
+
+# inner nets get plain labels, so that the wells can be named from the GDS
+dict for {net place} $label_at {
+    if {$net in $ports} continue
+    lassign $place layer x y
+    box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    label $net c $layer
 }
 
 select top cell

@@ -153,6 +153,7 @@ echo held run complete
 OTA = {
     "int1": ("xota vdd 0 gp_pin gn outp outn ib_ota1 foldp foldn p1 p1b p2 p2b refp refn\n"
              "+ gnp gnp gnn gnn gpp gpp gpn gpn ctrl ctrl ota1\n"
+             f".include {ROOT}/build/layout/ota1_wells.spice\n"
              "rtrim4 trim4 vdd 1k\nrtrim3 trim3 0 1k\nrtrim2 trim2 0 1k\nrtrim1 trim1 0 1k\nrtrim0 trim0 0 1k\n"
              "xtrim vdd 0 ib_trim trim4 trim3 trim2 trim1 trim0 foldn foldp trimdac"),
     "int2": "xota vdd 0 gp_pin gn outp outn ib_ota2 p1 p1b p2 p2b refp refn ota2",

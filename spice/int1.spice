@@ -6,6 +6,8 @@
 * gain-boosted ota, inverting input on the positive sampling side
 xota vdd vss vgn_ota vgp_ota outp outn ibias foldp foldn p1 p1b p2 p2b refp refn
 + gnp gnp_b gnn gnn_b gpp gpp_b gpn gpn_b ctrl ctrl_b ota1
+* n-well junctions of the drawn ota1, which its extraction leaves out (make layout)
+.include ../build/layout/ota1_wells.spice
 
 * loop-break probes for the stability bench, 0 V in normal operation
 vprobep vgp vgp_ota 0

@@ -1,0 +1,46 @@
+* ota1 extraction typed by hand: gpn has no capacitor
+.subckt ota1 vdd vss inp inn outp outn ibias foldp foldn p1 p1b p2 p2b
++ gnp gnn gpp gpn ctrl
+Cw0 foldp vss 10f
+Cw1 foldn vss 1.05e-14
+Cw2 ctrl foldp 1.1f
+Cw3 ctrl foldn 0.0002p
+Cw4 ctrl vss 2f
+Cw5 outp vss 5f
+Cw6 outn vss 5e-15
+Cw7 sp vss 5f
+Cw8 sn vss 5e-15
+Cw9 gnp vss 5f
+Cw10 gnn vss 5e-15
+Cw11 gpp vss 5f
+Cw12 gnp_b vss 5f
+Cw13 gnn_b vss 5e-15
+Cw14 gpp_b vss 5f
+Cw15 gpn_b vss 5e-15
+Cw16 x1_tail vss 5f
+Cw17 x2_tail vss 5e-15
+Cw18 x1_mirror vss 5f
+Cw19 x2_mirror vss 5e-15
+Cw20 x3_tail vss 5f
+Cw21 x4_tail vss 5e-15
+Cw22 x3_mirror vss 5f
+Cw23 x4_mirror vss 5e-15
+Cw24 x5_tpa vss 2f
+Cw25 x5_tna vss 2f
+Cw26 x5_tpb vss 1f
+Cw27 x5_tnb vss 1f
+Cw28 inp vss 5f
+Cw29 inn vss 5e-15
+Cw30 outp outn 1.5f
+Cw31 ibias vss 3f
+Cw32 nbias vss 3f
+Cw33 vrn vss 3f
+Cw34 vrp vss 3f
+Cw35 tail vss 3f
+Cw36 p1 vss 3f
+Cw37 p1b vss 3f
+Cw38 p2 vss 3f
+Cw39 p2b vss 3f
+Cw40 tail inp 0.5f
+Cw41 tail inn 0.5f
+.ends ota1
