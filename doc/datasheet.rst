@@ -267,7 +267,7 @@ The self-checking testbench (benches/trim_testbench.py, cocotb in Icarus) closes
 Noise budget as simulated
 -------------------------
 
-model_sndr simulates each integrator's OTA held in phase 2 with its capacitors (ngspice .noise, operating point from a servo on the held circuit), the first integrator's phase-2 step (settling and slewing) and each OTA's gain over its output swing, all on the extracted ota1 and the schematics of the other blocks, and then runs the loop model for 524,288 cycles of a -6 dBFS sine near 370 Hz. kT/C follows each corner's sampling capacitance and temperature. ngspice has no periodic noise analysis and its devices are silent in transient, so the thermal and flicker lines are estimates from .noise: flicker is the sum of the devices' flicker generators, and the thermal line is the white level over a noise bandwidth of 1/(4 tau) with tau the fitted time constant of phase 2. Both lines include the second integrator. Figures are input-referred and differential, in band (0.5 Hz to 1 kHz), in units of 1e-10 V², from the clean-clone CI run of 827060a.
+model_sndr simulates each integrator's OTA held in phase 2 with its capacitors (ngspice .noise, operating point from a servo on the held circuit), the first integrator's phase-2 step (settling and slewing) and each OTA's gain over its output swing, all on the extracted ota1 and the schematics of the other blocks, and then runs the loop model for 524,288 cycles of a -6 dBFS sine near 370 Hz. kT/C follows each corner's sampling capacitance and temperature. ngspice has no periodic noise analysis and its devices are silent in transient, so the thermal and flicker lines are estimates from .noise: flicker is the sum of the devices' flicker generators, and the thermal line is the white level over a noise bandwidth of 1/(4 tau) with tau the fitted time constant of phase 2. Both lines are the first integrator's alone. The model also adds the second integrator's thermal and flicker noise inside the loop, where the first integrator's gain shapes it, so the total includes it but no line reports it. Figures are input-referred and differential, in band (0.5 Hz to 1 kHz), in units of 1e-10 V², from the clean-clone CI run of 827060a.
 
 .. list-table::
    :header-rows: 1

@@ -129,6 +129,30 @@ Devices silently missing
 Unequal wire loads on the folding nodes
    Riser columns at the block edges gave foldp 98 fF against foldn 61 fF, with 12.7 fF between them. Risers now sit in the free column nearest their pins, n-side nets try the mirror of their partner first, and partner tracks never run side by side, which gives 54 and 62 fF with no direct coupling.
 
+Unequal wire loads from the order of the tracks
+   The script ordered each channel's tracks as p nets, middle nets, n nets, so the extracted wiring was foldp 58.6 against foldn 68.5 fF, outp 31.4 against outn 41.6 fF and sp 36.3 against sn 44.9 fF, and ctrl coupled 9.11 fF to foldn against 0.02 fF to foldp. The two halves of every pair now take neighbouring tracks and swap places where they cross the middle, every other track is mirrored about the middle, and risers are placed in mirror pairs. tools/symmetry.py reads 0.46 % at worst (inp against inn) and 0.57 fF of one-sided coupling at worst (nbias). The price is coupling between the halves of a pair (foldp to foldn 23 fF, sp to sn 13 fF).
+
+Metal2 under its minimum area at track crossings
+   The stacked via where a pair's halves swap tracks left 0.09 um² of Metal2 against 0.144 um² (M2.d). The Metal2 pad is 0.3 by 0.5 um.
+
+Pairs split far from the middle
+   Pairs that never cross the middle were still split between two tracks, so their crossing points lay up to 33 um off the middle and gnp_b differed from gnn_b by 28.8 %. Such a pair now shares one track.
+
+n-side riser beside another net
+   Where the mirror column of a p-side riser was taken, its n-side partner landed 1.6 um from another net's riser over 45 um, a one-sided coupling of 4.8 fF. Both risers of a pair are now placed together, in a pair of columns that are both free.
+
+Flipped devices with drains at both ends
+   Flipping every n-side device put M8's drains at the ends of a 4-finger device where M7 had its sources there, and outp differed from outn by 5.4 %. Only devices with an odd number of fingers are flipped.
+
+One sink centroid with an extra strip
+   One common-centroid array for M3 and M4 left foldp with one drain strip more than foldn (2 to 3 %). The sinks are two centroids that end on opposite halves, so each net has four drain strips.
+
+Planted layout fault no longer built
+   Once ``make layout`` also ran tools/nwell.py, the planted fault's floating well made the build fail, which signoff counts as a fault not caught. The fault builds the GDS alone (``make build/layout/ota1.gds``), and DRC catches it (LU.a).
+
+Metal2 space between stubs of one net in a resized trial
+   With the booster_p pair at 2/1 um two vss stubs lay 0.47 um apart (M2.b). Stubs of one net closer than the Metal2 space are joined.
+
 Noise and the model
 -------------------
 
