@@ -1,7 +1,7 @@
 * first integrator settling from the worst state
 .include ../spice/int1.spice
 .include ../spice/int2.spice
-.param vdd=1.2 period=3.90625u pump_end={9.7*period} release={7.875*period} flip={10.25*period}
+.param vdd=1.2 period=3.90625u pump_end={9.7*period} release={7.875*period} flip={10.25*period} held={10.5*period}
 
 * supply and references
 vvdd vdd_source 0 pwl(0 0 10u {vdd})
@@ -35,6 +35,10 @@ xpace_clock pacer_clock delay={3*period}
 xpace_release pacer_edge at={release}
 xpace_flip pacer_edge at={flip}
 
+* Steps near 2 ns for 3 us (twice the row's limit) from the start of the held phase 2, where the exit
+* from the band is read. Elsewhere reltol holds the step to a few nanoseconds, so .tran allows 50 ns.
+xpace_settle pacer_edge at={held} window=3u cycle=80n
+
 * trim at mid code, short low
 rshort short 0 1k
 rtrim4 trim4 vdd 1k
@@ -60,7 +64,7 @@ let period = 1/256e3
 * phase 2 is held for 40 us, so that the final value includes the doublet tail of the boosted cascodes
 let hold = 40e-6
 let stop = 10.5*period + hold
-tran 2n $&stop
+tran 2n $&stop 0 50n
 let s1 = v(s1p) - v(s1n)
 * waveform for the datasheet's settling plot
 wrdata int1_settle_waves.txt s1 v(p2)

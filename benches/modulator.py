@@ -83,7 +83,7 @@ cbs bs 0 10f
 {clock_pacer}
 {corner_pacers}
 xpace_release pacer_edge at={release} window=25n cycle={release_cycle}
-xpace_latch xdut.xcore.xcmp.clke xdut.xcore.xcmp.op xdut.xcore.xcmp.on pacer_latch cycle={latch_cycle}
+xpace_latch xdut.xcore.xcmp.clke xdut.xcore.xcmp.op xdut.xcore.xcmp.on pacer_latch cycle={latch_cycle} awake=10u
 
 xdut vdd 0 inp inn refp refn clk rst trim4 trim3 trim2 trim1 trim0 short bs modulator
 
@@ -211,6 +211,7 @@ def main():
     parser.add_argument("--trtol", type=float, default=TRTOL, help="truncation-error factor")
     parser.add_argument("--newton-limit", type=int, default=NEWTON_LIMIT, help="Newton iterations before a step is cut")
     parser.add_argument("--option", action="append", default=[], help="another simulator option, name=value")
+    parser.add_argument("--no-model", action="store_true", help="skip the model and its block simulations")
     arguments = parser.parse_args()
     loop_input = 0.0 if arguments.short else arguments.pins
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -243,15 +244,16 @@ def main():
     values["reruns"] = reruns
 
     # the model runs after the transistors, so its block simulations never delay a stop of the main run
-    try:
-        values.update(model_figures(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd,
-                                    float(os.environ["SIGNOFF_TEMP"]), arguments.cycles, loop_input,
-                                    values["density"]))
-    except blocks.BlockError as error:
-        print(f"modulator: model: {error}", file=sys.stderr)
-        return 1
-    total = resource.getrusage(resource.RUSAGE_CHILDREN)
-    values["model_cpu_s"] = total.ru_utime + total.ru_stime - values["cpu_s"]
+    if not arguments.no_model:
+        try:
+            values.update(model_figures(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd,
+                                        float(os.environ["SIGNOFF_TEMP"]), arguments.cycles, loop_input,
+                                        values["density"]))
+        except blocks.BlockError as error:
+            print(f"modulator: model: {error}", file=sys.stderr)
+            return 1
+        total = resource.getrusage(resource.RUSAGE_CHILDREN)
+        values["model_cpu_s"] = total.ru_utime + total.ru_stime - values["cpu_s"]
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0

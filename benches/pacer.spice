@@ -26,9 +26,12 @@ ccosine cosine 0 1p
 
 * The StrongARM latch regenerates with a time constant of a few tens of picoseconds, too fast for the
 * clock pacer's steps. This pacer runs a faster sine from the rise of the latch's clock until its two
-* outputs are 80 % of the supply apart, however long the decision takes.
-.subckt pacer_latch clock outp outn params: cycle=3n
-bgate gate 0 v=0.25*(1+tanh(200*(v(clock)/{vdd}-0.1)))*(1-tanh(200*(abs(v(outp)-v(outn))/{vdd}-0.8)))
+* outputs are 80 % of the supply apart, however long the decision takes. In the middle of the supply
+* ramp the latch's clock floats near 0.15 V while its outputs sit together, which held the pacer open for
+* 1.5 us of 0.08 ns steps at slow_cold. The comparator cannot decide before rst falls, so the pacer stays
+* shut until awake, the end of the ramp.
+.subckt pacer_latch clock outp outn params: cycle=3n awake=0
+bgate gate 0 v=min(max((time-{awake})/1n,0),1)*0.25*(1+tanh(200*(v(clock)/{vdd}-0.1)))*(1-tanh(200*(abs(v(outp)-v(outn))/{vdd}-0.8)))
 bsine sine 0 v=v(gate)*sin(2*pi*time/{cycle})
 bcosine cosine 0 v=v(gate)*cos(2*pi*time/{cycle})
 csine sine 0 1p

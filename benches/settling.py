@@ -29,10 +29,13 @@ BRANCHES = {
 }
 GROUNDS = {"vg1": ("v(vg1p)", "v(vg1n)"), "vg2": ("v(vg2p)", "v(vg2n)")}
 
-# the settled value is taken late in reset, before rst falls just after 20 periods, because the comparator
-# starts to fire at the release and moves the logic current by several percent with the bit pattern
-REFERENCE = (16 * PERIOD, 20 * PERIOD)
-AFTER_RELEASE = (30 * PERIOD, 31 * PERIOD)
+# The settled value is taken late in reset, before rst falls just after 17 periods, because the comparator
+# starts to fire at the release and moves the logic current by several percent with the bit pattern. The
+# window opens at 13 periods (50.8 us), after the startup row's limit, so that a branch still moving at the
+# limit fails the drift check or counts in its settling time. The levels are read ten periods after the
+# release, because the second integrator's common mode takes about eight to come to rest.
+REFERENCE = (13 * PERIOD, 17 * PERIOD)
+AFTER_RELEASE = (27 * PERIOD, 28 * PERIOD)
 
 
 def settling_time(times, values, reference, window=PERIOD, step=PERIOD / 20, tolerance=TOLERANCE):

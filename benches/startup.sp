@@ -3,7 +3,7 @@
 .param vdd=1.2 period=3.90625u
 
 * rst falls in phase 1, 15 ns after a rising clock edge
-.param release={20*period+15n} stop={31*period}
+.param release={17*period+15n} stop={28*period}
 
 * supply, one ammeter for each block
 vvdd vdd_source 0 pwl(0 0 10u {vdd})
@@ -47,7 +47,7 @@ cbs bs 0 10f
 xpace_ramp pacer_edge at=1n window=10u cycle=0.2u
 xpace_clock pacer_clock delay={3*period} cycle=4n
 xpace_release pacer_edge at={release}
-xpace_latch xdut.xcmp.clke xdut.xcmp.op xdut.xcmp.on pacer_latch
+xpace_latch xdut.xcmp.clke xdut.xcmp.op xdut.xcmp.on pacer_latch awake=10u
 
 xdut vdd_bias vdd_int1 vdd_int2 vdd_trim vdd_logic 0 inp inn refp refn clk rst trim4 trim3 trim2 trim1 trim0 short bs
 + vg1p vg1n vg2p vg2n modulator_core

@@ -33,7 +33,7 @@ vclk clk_run 0 pulse(0 {vdd} {clock_start} 5n 5n {period/2-5n} {period})
 xpace_ramp pacer_edge at=1n window=10u cycle=0.2u
 xpace_clock pacer_clock delay={clock_start}
 xpace_release pacer_edge at={release}
-xpace_latch xdut.xcmp.clke xdut.xcmp.op xdut.xcmp.on pacer_latch
+xpace_latch xdut.xcmp.clke xdut.xcmp.op xdut.xcmp.on pacer_latch awake=10u
 
 * phase holds
 * The running clock passes while gate is 1, and level takes over while gate is 0. Both switch only

@@ -1,5 +1,6 @@
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -46,6 +47,21 @@ def test_every_edge_is_paced():
     assert clock_pulse()[0] == 3
     for name in ("release", "flip"):
         assert re.search(rf"(?m)^x\w+ pacer_edge at=\{{{name}\}}$", text), name
+
+
+def test_the_held_phase_2_is_paced_past_the_row_limit():
+    text = DECK.read_text()
+    first, count = clock_pulse()
+    assert periods(parameters()["held"]) == first + count - 0.5
+    pacer = re.search(r"(?m)^xpace_settle pacer_edge at=\{held\} window=([\d.]+)u cycle=([\d.]+)n$", text)
+    assert pacer
+    limits = tomllib.loads((DECK.parent.parent / "signoff" / "modulator.limits.toml").read_text())
+    row = next(spec for spec in limits["spec"] if spec["name"] == "int1_settle")
+    assert row["unit"] == "ns"
+    assert float(pacer[1]) * 1e3 >= 2 * row["max"]
+    # a sine pacer holds the step near a fortieth of its cycle
+    assert float(pacer[2]) / 40 <= 2
+    assert re.search(r"(?m)^tran 2n \$&stop 0 50n$", text)
 
 
 # the deck's own measurement on an rc step

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -188,3 +189,13 @@ def test_unsettled_transient_fails(tmp_path):
     code, figures, error = run(tmp_path)
     assert code != 0 and not figures
     assert "still moves" in error
+
+
+# the stb deck's pacers
+def test_the_latch_pacer_watches_from_the_end_of_the_ramp_to_the_clock():
+    text = (ROOT / "benches" / "stb.sp").read_text()
+    ramp = re.search(r"(?m)^vvdd vdd_source 0 (?:dc \{vdd\} )?pwl\(0 0 (\d+)u \{vdd\}\)$", text)
+    watch = re.search(r"(?m)^xpace_latch xdut\.xcmp\.clke xdut\.xcmp\.op xdut\.xcmp\.on pacer_latch awake=(\d+)u$", text)
+    assert ramp and watch
+    assert float(watch[1]) >= float(ramp[1])
+    assert float(watch[1]) * 1e-6 < 3 * (1 / 256e3)

@@ -68,7 +68,7 @@ def typical_corner():
     return modulator.blocks.read_corner(Path(__file__).resolve().parent / "cases" / "model_corner_typ.toml")
 
 
-def run_bench(tmp_path, monkeypatch, outcomes, blocks_fail=False, bits=None):
+def run_bench(tmp_path, monkeypatch, outcomes, blocks_fail=False, bits=None, options=()):
     """main() with ngspice replaced: each call writes a run of the ideal loop ("ran") or fails with that log text.
 
     The model's block simulations are replaced by the typical parameters of tests/cases, or fail if asked.
@@ -77,6 +77,7 @@ def run_bench(tmp_path, monkeypatch, outcomes, blocks_fail=False, bits=None):
     calls = []
 
     def simulate(folder, header, netlist, vdd, celsius):
+        calls.append("blocks")
         if blocks_fail:
             raise modulator.blocks.BlockError("int1_held.sp: Error: no such vector")
         return typical_corner()
@@ -96,7 +97,7 @@ def run_bench(tmp_path, monkeypatch, outcomes, blocks_fail=False, bits=None):
     for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_HEADER", "header.spice"),
                         ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_TEMP", "27")):
         monkeypatch.setenv(name, value)
-    monkeypatch.setattr(sys, "argv", ["modulator.py", "--cycles", str(len(bits))])
+    monkeypatch.setattr(sys, "argv", ["modulator.py", "--cycles", str(len(bits)), *options])
     return modulator.main(), calls
 
 
@@ -116,7 +117,7 @@ def pacer_delay(deck, name):
 def test_a_stopped_run_is_run_again_with_shifted_breakpoints(tmp_path, monkeypatch, capsys):
     status, calls = run_bench(tmp_path, monkeypatch, [STOP, "ran"])
     assert status == 0
-    assert calls == ["modulator.sp", "modulator_rerun.sp"]
+    assert calls == ["modulator.sp", "modulator_rerun.sp", "blocks"]
     assert "reruns = 1" in capsys.readouterr().out
     for name, spacing in (("rise", modulator.RISE_SPACING), ("fall", modulator.FALL_SPACING)):
         shift = pacer_delay(tmp_path / "modulator_rerun.sp", name) - pacer_delay(tmp_path / "modulator.sp", name)
@@ -126,7 +127,7 @@ def test_a_stopped_run_is_run_again_with_shifted_breakpoints(tmp_path, monkeypat
 def test_a_run_that_goes_through_is_not_repeated(tmp_path, monkeypatch, capsys):
     status, calls = run_bench(tmp_path, monkeypatch, ["ran"])
     assert status == 0
-    assert calls == ["modulator.sp"]
+    assert calls == ["modulator.sp", "blocks"]
     assert "reruns = 0" in capsys.readouterr().out
 
 
@@ -145,6 +146,33 @@ def test_the_model_runs_after_the_transistors_and_agrees(tmp_path, monkeypatch, 
     difference = float(re.search(r"(?m)^model_difference = (\S+)$", out)[1])
     assert difference <= 1 / 3 + 1e-9
     assert re.search(r"(?m)^model_density = ", out)
+
+
+def test_without_the_model_no_block_is_simulated(tmp_path, monkeypatch, capsys):
+    status, calls = run_bench(tmp_path, monkeypatch, ["ran"], options=["--no-model"])
+    out = capsys.readouterr().out
+    assert status == 0
+    assert calls == ["modulator.sp"]
+    assert re.search(r"(?m)^vg1_cm_v = ", out)
+    assert "model" not in out
+
+
+def test_the_level_is_read_over_the_same_cycle_from_51_cycles_on(tmp_path):
+    # vg1 common mode steps by 1 mV a cycle, so each window gives its own cycle
+    cycles = 60
+    stop = (modulator.RESET_CYCLES + cycles) * PERIOD + modulator.TAIL
+    rows = []
+    for cycle in range(-modulator.RESET_CYCLES, cycles + 1):
+        time = max(0.0, (modulator.RESET_CYCLES + cycle) * PERIOD)
+        level = 0.25 + 1e-3 * max(cycle, 0)
+        for at in (time, min(time + PERIOD - 1e-9, stop)):
+            rows.append([at, 0.0, 1.2, -25e-6, 0.8, -1e-6, 0.3, 1e-6, level, level, 0.3, 0.3])
+    text = " ".join(["time"] + COLUMNS) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row)
+                                                         for row in rows) + "\n"
+    (tmp_path / "waves.txt").write_text(text)
+    for count in (51, 60):
+        values = modulator.figures(tmp_path / "waves.txt", 1.2, count, 0.0)
+        assert values["vg1_cm_v"] == pytest.approx(0.25 + 1e-3 * modulator.CM_CYCLE, abs=2e-6)
 
 
 def test_a_failed_block_simulation_fails_the_bench(tmp_path, monkeypatch, capsys):

@@ -1,9 +1,15 @@
 import math
+import re
+import tomllib
+from pathlib import Path
 
 import pytest
 
+from benches import settling
 from benches.bitstream import WaveformError
 from benches.settling import settling_time, slowest, start_up
+
+ROOT = Path(__file__).resolve().parent.parent
 
 STEP = 50e-9
 WINDOW = 1e-6
@@ -134,3 +140,35 @@ def test_garbled_or_missing_file_fails(tmp_path):
     (tmp_path / "s.txt").write_text("\n".join(lines[:200] + [lines[200][:20]]))
     with pytest.raises(WaveformError):
         run(tmp_path / "s.txt")
+
+
+# schedule of the startup deck
+def deck_periods(name):
+    text = (ROOT / "benches" / "startup.sp").read_text()
+    match = re.search(rf"(?m)^\.param .*\b{name}=\{{(\d+)\*period(\+15n)?\}}", text)
+    assert match, name
+    return int(match[1])
+
+
+def test_the_reference_opens_after_the_row_limit():
+    limits = tomllib.loads((ROOT / "signoff" / "modulator.limits.toml").read_text())
+    row = next(spec for spec in limits["spec"] if spec["name"] == "startup")
+    assert row["unit"] == "us"
+    assert settling.REFERENCE[0] >= row["max"] * 1e-6
+    assert settling.REFERENCE[1] - settling.REFERENCE[0] >= 4 * settling.PERIOD * (1 - 1e-9)
+
+
+def test_rst_falls_at_the_end_of_the_reference_and_the_run_ends_with_the_levels():
+    release = deck_periods("release")
+    assert settling.REFERENCE[1] == pytest.approx(release * settling.PERIOD)
+    assert settling.AFTER_RELEASE[0] >= settling.REFERENCE[1] + 10 * settling.PERIOD * (1 - 1e-9)
+    assert settling.AFTER_RELEASE[1] == pytest.approx(deck_periods("stop") * settling.PERIOD)
+
+
+def test_the_latch_pacer_watches_from_the_end_of_the_ramp_to_the_clock():
+    text = (ROOT / "benches" / "startup.sp").read_text()
+    ramp = re.search(r"(?m)^vvdd vdd_source 0 (?:dc \{vdd\} )?pwl\(0 0 (\d+)u \{vdd\}\)$", text)
+    watch = re.search(r"(?m)^xpace_latch xdut\.xcmp\.clke xdut\.xcmp\.op xdut\.xcmp\.on pacer_latch awake=(\d+)u$", text)
+    assert ramp and watch
+    assert float(watch[1]) >= float(ramp[1])
+    assert float(watch[1]) * 1e-6 < 3 * settling.PERIOD
