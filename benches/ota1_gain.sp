@@ -12,7 +12,7 @@
 .csparam start={start}
 .csparam hold={hold}
 
-* supply, references and reset ramp up from zero, so the run starts from a solved all-zero state
+* supply, references, reset and the input drive ramp up from zero, so the run starts from a solved all-zero state
 vdd vdd 0 pwl(0 0 10u {vdd})
 xbias vdd 0 ibias_ota1 ibias_ota2 ibias_trim bias
 
@@ -45,6 +45,8 @@ rp2b p2b_s p2b 100
 
 xota vdd 0 inp inn outp outn ibias_ota1 foldp foldn p1 p1b p2 p2b refp refn
 + gnp gnp gnn gnn gpp gpp gpn gpn ctrl ctrl ota1
+* n-well junctions of the drawn ota1, which its extraction leaves out (make layout)
+.include ../build/layout/ota1_wells.spice
 
 * capacitive feedback sets the output level, the input error gives the gain
 cs1 srcp inp 2p
@@ -57,11 +59,11 @@ rsp drvp srcp 1k
 rsn drvn srcn 1k
 
 * differential staircase from -0.3 V to +0.3 V in 0.1 V steps
-vdp drvp 0 pwl(0 0.55 {start} 0.55 {start+5u} 0.40
+vdp drvp 0 pwl(0 0 10u 0.55 {start} 0.55 {start+5u} 0.40
 + {start+hold} 0.40 {start+hold+1u} 0.45 {start+2*hold} 0.45 {start+2*hold+1u} 0.50
 + {start+3*hold} 0.50 {start+3*hold+1u} 0.55 {start+4*hold} 0.55 {start+4*hold+1u} 0.60
 + {start+5*hold} 0.60 {start+5*hold+1u} 0.65 {start+6*hold} 0.65 {start+6*hold+1u} 0.70)
-vdn drvn 0 pwl(0 0.55 {start} 0.55 {start+5u} 0.70
+vdn drvn 0 pwl(0 0 10u 0.55 {start} 0.55 {start+5u} 0.70
 + {start+hold} 0.70 {start+hold+1u} 0.65 {start+2*hold} 0.65 {start+2*hold+1u} 0.60
 + {start+3*hold} 0.60 {start+3*hold+1u} 0.55 {start+4*hold} 0.55 {start+4*hold+1u} 0.50
 + {start+5*hold} 0.50 {start+5*hold+1u} 0.45 {start+6*hold} 0.45 {start+6*hold+1u} 0.40)
@@ -77,9 +79,18 @@ xr3 outp rst outn 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
 xr4 outp rstb outn vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 .control
+* devices of the saturation check
+* source makes the vector list a circuit of its own, so remcirc returns to this one before the run
+shell python3 $ROOT/benches/saturation.py names cells.spice xota .
+source saturation.cir
+remcirc
+save $saturation_vectors
+
 save v(outp) v(outn) v(inp) v(inn)
 let stop = start + 7*hold + 2u
-tran 10n $&stop
+* every source is zero at time zero, so the run starts from that state; an operating point of the
+* floating gates converged only through ngspice's transient fallback
+tran 10n $&stop uic
 let vod = v(outp) - v(outn)
 let vid = v(inp) - v(inn)
 let voc = (v(outp) + v(outn))/2
@@ -103,6 +114,7 @@ while level < 7
   echo level $&level vod $&vo vid $&vi vcm $&vc
   if level = 0
     let vo_low = vo
+    let tend_low = tend
   end
   if level > 0
     let gains[level - 1] = (vo - vo0)/(vi - vi0)
@@ -130,6 +142,14 @@ if worst_drift > 0.05
 end
 if vo_low > -0.29 or vo < 0.29
   echo Error: the staircase does not cover -0.3 V to +0.3 V at the output
+end
+
+* saturation at both ends of the swing, margins in the post
+foreach saturation_vector $saturation_vectors
+  meas tran saturation_value find $saturation_vector at=$&tend_low
+  echo saturation low $saturation_vector $&saturation_value
+  meas tran saturation_value find $saturation_vector at=$&tend
+  echo saturation high $saturation_vector $&saturation_value
 end
 .endc
 .end

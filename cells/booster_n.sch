@@ -10,12 +10,13 @@ C {ipin.sym} -400 80 0 0 {name=p3 lab=ref}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=sense}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=out}
 C {ipin.sym} -400 200 0 0 {name=p6 lab=bias}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M5 l=3u w=7.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M5 l=3u w=10.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {0.6 uA, mirror of the ibias diode} 60 40 0 0 0.2 0.2 {}
+T {18/3 a uA like every PMOS mirror} 60 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 0 0 0 {name=M1 l=1u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 30 0 1 {name=l5 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 340 0 0 0 {name=l6 sig_type=std_logic lab=ref}
