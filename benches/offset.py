@@ -25,9 +25,8 @@ START_CODE = trim_search.START_CODE
 CLOCK_START = 4
 
 # clocked cycles after reset: name, trim code, differential pins (fraction of full scale), decision
-# the release cycle and the first cycle after a code change carry a step of the virtual ground (the
-# reset switches' charge, the trim) and are left out; a calibration cycle at 11111 scales the held
-# readings below to the loop
+# the first cycle after the release of rst and the first after a code change still settle from that
+# step and are left out; a calibration cycle at 11111 scales the held readings below to the loop
 # the decision alternates from the release cycle on, because a repeated decision moves int1 about
 # 12 uV less than one after the opposite decision, which would read as 0.06 mV of offset
 CYCLES = (

@@ -30,6 +30,21 @@ Gain read as 63 dB
 Output common mode at 0.51 V
    The folding sinks carried 6.84 uA instead of 5.9 uA because their finger geometry differed from the bias diode's. The fingers now match and the CMFB controls 1.5 of the 2.5 uA top current. A residual error of 16 to 37 mV remains at fast_hot.
 
+Headroom at one end of the corners only
+   At fast_hot and the settled -0.3 V level the NMOS cascode M5 had 149 mV across it against a saturation voltage of 143 mV, and the booster_p pair (0.15/0.13 um) kept 25 mV of margin against a sigma VT of 28 mV. A first resize reached 24 mV at slow_hot (M8) and 44.5 mV at fast_hot (M5), because one output common mode has to serve the NMOS stack at fast_hot and the PMOS stack at slow_hot, and purely PTAT references cannot give 55 mV at both 0 C and 70 C. Both mirror families are now 1.5 times wider (lower in inversion at the same current), and part of each booster reference is rhigh, whose negative tempco leaves vrn at 0.17 V at slow_cold and 0.20 V at fast_hot.
+
+Common mode raised by the wider mirrors
+   The wider mirror families raised the output common mode by 30 to 40 mV and M8 fell to -1.5 mV of margin. M10 and M12 were resized; at L = 3 um like MB1 they did not narrow the spread over corners (still 53 mV), so they stay at 4.5 um.
+
+Common mode pushed up by the 17-finger trim DAC
+   With the larger trim current the output common mode reached 0.623 V at slow_cold, because M10 was almost off there, and M8 fell to 43.5 mV. M9 and M11 now carry a fixed 0.5 uA and cmfb1 steers the rest through M10 and M12, which holds the common mode within 0.535 to 0.555 V at every corner.
+
+Unequal finger widths in an NMOS mirror
+   MB3 in one 15 um finger against M3 in 10 um fingers gave 4.87 uA instead of 6 uA, which halved the folding-branch current and flattered both the margins and the SNDR. It was found by reading the branch currents. Every NMOS mirror now uses 15 um fingers.
+
+Saturation probes saved into an empty circuit
+   Sourcing the generated list of device vectors made a circuit of its own, so the saves went there and came back empty. The list is passed in a variable, and remcirc returns to the bench's circuit before the saves.
+
 bias, ota2 and trimdac
 ----------------------
 
@@ -194,7 +209,7 @@ Offset sample stopped in the supply ramp (slow_cold)
    With the 120 um input pair, sample 5 at slow_cold stopped with "timestep too small" at 5.37 us, halfway up the supply ramp, where the ramp pacer held the step near 25 ns. The pacer now holds it near 12 ns (a sine of 0.5 us), and all 80 samples ran, at a mean of 34.2 s of CPU a sample at slow_cold against 32.5 s before.
 
 Held scale of 0.87 to 0.92 on some offset samples (slow_hot)
-   The offset bench scales its held readings by the clocked offset change from code 11111 to 10000, and the 11111 cycle was the first cycle after rst fell. That cycle also carries the step that the reset switches' charge leaves on the first integrator, which differs from sample to sample with mismatch, so samples 5, 6 and 12 at slow_hot read held scales of 0.94, 0.92 and 0.97 against 0.99 to 1.03 for the others (schematic, with the trim DAC of 19 fingers) and their trim steps read low by as much. The release cycle is now left out like every cycle after a code change, and the 11111 cycle follows a change cycle at the end of the clocked part. The same six samples then read 1.012 to 1.015, and a sample whose held scale lies outside 0.95 to 1.10 or whose bit steps lie outside 0.6 to 1.5 times the planned step fails.
+   The offset bench scales its held readings by the clocked offset change from code 11111 to 10000, and the 11111 cycle was the first cycle after rst fell. That cycle still settles from the release, and the settling differs from sample to sample with mismatch, so samples 5, 6 and 12 at slow_hot read held scales of 0.94, 0.92 and 0.97 against 0.99 to 1.03 for the others (schematic, with the trim DAC of 19 fingers) and their trim steps read low by as much. The first cycle after the release is now left out like the first cycle after a code change, and the 11111 cycle follows a change cycle at the end of the clocked part. The same six samples then read 1.012 to 1.015, and a sample whose held scale lies outside 0.95 to 1.10 or whose bit steps lie outside 0.6 to 1.5 times the planned step fails.
 
 Trim range below 23 mV at slow_cold
    The 120 um input pair raised gm1, so one unit of the trim DAC moved the offset less and the smallest range at slow_cold was 22.37 mV in the clean-clone CI run of 827060a (21.5 to 25.4 mV over 20 samples on the schematic with the corrected calibration), against the 23 mV that the specification gives. The DAC's diode went from 19 to 17 unit fingers, which scales every step by 1.12: 24.2 to 28.6 mV at slow_cold on the schematic. A project row (trim_range) now holds every sample at every corner to 23 mV.
@@ -216,6 +231,12 @@ int1_settle deck could not have run
 
 Startup bench stopped at the crossing of ff, 1.32 V and 70 C with wcs passives
    ``make crossings`` stopped the startup bench with "timestep too small" 8 ns after a falling clock edge (80.09 us), with the clock pacer's sine of 8 ns holding the step near 0.2 ns. The same case with a sine of 4 ns ran to the end (bias 11.91 us, virtual grounds 0.2998 and 0.309 V, ``signoff sim crossings/crossings.toml startup --corner fast_passives_slow``), and benches/startup.sp now sets it.
+
+Latch pacer open through the supply ramp (slow_cold)
+   In the middle of the supply ramp the comparator's clock floats near 0.15 V while its outputs sit together, which held the latch pacer open for about 1.5 us of 0.08 ns steps: 19,764 of the 51,948 time points of the startup bench at slow_cold. The pacer stays shut until the end of the ramp (its parameter awake), since the comparator cannot decide before rst falls. stb at slow_cold went from 65,921 to 27,220 transient iterations with the same figures.
+
+stb without an operating point on a stale extraction
+   With an ota1 layout drawn before every net was labelled, stb stopped at typ with "singular matrix" at xdut.xint1.xota.nbias and xdut.xint1.xota.vrp, because its monitor probes named nets that the extraction did not have. Every routed net now carries a label, and stb runs at every corner.
 
 DC sweep ended by the bench's time-out
    ``make dc_sweep`` was started with 16 cases on three cores beside four other whole-circuit runs, so each ran at about a third of a core, and signoff ended every case at the bench's time-out of 60 minutes of wall time before it could finish (the record showed each as not run to the end). The sweep is run through ``make dc_sweep``, one case a core (``JOBS``, 8), with nothing else beside it.

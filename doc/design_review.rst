@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification and working estimates from its figures, with a few lines of Python stepping the ideal loop. No circuit was simulated in that review. A second pass over the plan and the specification added cases S1 to S3. A review of the first whole-circuit landing added L1 to L6, and a review of the plan for corners, mismatch, layout, model and logic added P1 to P3. Each finding is listed with the fix taken in the design and the run or test that covers it.
+The plan was reviewed before design work by reading it against the specification and working estimates from its figures, with a few lines of Python stepping the ideal loop. No circuit was simulated in that review. A second pass over the plan and the specification added cases S1 to S3. A review of the first whole-circuit landing added L1 to L6, a review of the plan for corners, mismatch, layout, model and logic added P1 to P3, and a review of the second landing added D1 to D4 and V1 to V7. Each finding is listed with the fix taken in the design and the run or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,58 @@ The plan was reviewed before design work by reading it against the specification
      - A model fault aimed at the agreement row would rerun the whole circuit four times.
      - The circuit fault tests/faults/clkgen_copied_capacitor.patch is aimed at the clkgen bench, and the model fault tests/faults/int1_half_sampling.patch at the sndr row, through the sampling capacitance that model_sndr measures in its own block simulation.
      - signoff/modulator.toml [[fault]] entries
+   * - D1
+     - serious
+     - The kit's Magic rules extract no n-well capacitance, and the booster_p cascodes M7 and M8 sat in their own wells on sp and sn, the nodes that booster_p holds. About 18 fF missing on each node took pm_boost_p2 at fast_hot from 48.6 to 44.3 deg against 45.
+     - The bodies of M7 and M8 go to vrp, the level to which booster_p holds sp and sn, and both sit in one well on vrp. tools/nwell.py lists every n-well of the GDS with its net and the kit's zero-bias junction capacitance (tail and vrp carry the only wells on inner nets), and every bench that simulates ota1 adds those capacitors from build/layout/ota1_wells.spice. signoff's own extraction still lacks them, which signoff/pending records.
+     - stb on the extracted ota1 with the listed wells at every corner; tests/test_nwell.py (a drawn well on a known net read back, a garbled file that fails)
+   * - D2
+     - moderate
+     - Headroom at fast_hot was thin: the NMOS cascode M5 had 6 mV over its saturation voltage at the settled -0.3 V level, and the booster_p pair 25 mV against a sigma VT of 28 mV. The budget covered slow_cold alone.
+     - Both mirror families are 1.5 times wider, part of each booster reference is rhigh so vrn and vrp are less PTAT, the booster_p pair is 0.5/0.13 um (sigma VT about 15 mV) with twice its tail current, M5 and M6 are 40/1 um, and M9 and M11 carry a fixed 0.5 uA so cmfb1 holds the common mode at every corner.
+     - ota1_gain prints margin_min_mv, the smallest V_DS less the PSP model's vdsat of every cascode, source and booster device at both ends of the swing, and the project row ota1_headroom holds it to 50 mV at every corner; tests/test_saturation.py
+   * - D3
+     - moderate
+     - The extracted ota1 was not symmetric: foldp 58.6 against foldn 68.5 fF, outp 31.4 against 41.6 fF, sp 36.3 against 44.9 fF, and ctrl coupled 9.11 fF to foldn alone.
+     - The two halves of every pair run on neighbouring tracks and swap places where they cross the middle, every other track and every riser is mirrored about the middle.
+     - tools/symmetry.py on the extracted netlist in make test (largest pair difference and one-sided coupling of a bias or control net, aims 5 % and 1 fF); tests/test_symmetry.py
+   * - D4
+     - moderate
+     - The PMOS sources were mirror images across the tail with centroids 66 and 104 um apart, the sinks ABABAB, and M5 to M8 and the booster pairs had no dummies.
+     - The sinks M3 and M4 and the sources M9 with M11 and M10 with M12 are common centroids at finger level, and every matched row ends in dummies. The booster mirror loads and the bias mirrors have none.
+     - the offset bench's before-trim spread on the extracted ota1, 20 seeds at every corner; LVS in signoff/ota1.toml
+   * - V1
+     - serious
+     - The offset bench never bounded the held scale, and a CI run read 0.867 at slow_hot sample 6 against 1.01 to 1.04 elsewhere.
+     - The calibration cycle at 11111 was the first cycle after rst fell, which still settles from the release. It now follows a change cycle, which brings every sample to 1.00 to 1.03 in the runs on the schematic (20 samples at slow_cold and fast_hot, 6 at slow_hot), and a sample whose held scale lies outside 0.95 to 1.10 or whose bit steps lie outside 0.6 to 1.5 times the planned step fails.
+     - tests/test_offset.py (a garbled calibration, steps far from plan, the bound's temperature); the offset bench at every corner
+   * - V2
+     - serious
+     - The smallest trim range in a CI run was 22.37 mV at slow_cold against the 23 mV of the specification, and nothing listed it as unmet.
+     - The trim DAC's diode has 17 unit fingers instead of 19, which scales every step by 1.12.
+     - the project row trim_range on the offset bench's range_mv, 20 samples at every corner
+   * - V3
+     - serious
+     - The tests passed with the measurement code broken: vecmin changed to vecmax in ota1_gain.sp, the settling band doubled, the best slack taken, kT/C doubled and the noise bandwidth halved.
+     - Known-answer tests: an RC step with a known time constant through the settling measurement (benches/settle_band.spice), a gain staircase with its worst level first, in the middle and last through the gain measurement, slack with either corner the worse, and kT/C and the noise bandwidth against typed numbers.
+     - tests/test_int1_settle.py, tests/test_saturation.py, tests/test_trim_flow.py, tests/test_model.py; each of the five mutations was applied to a copy and fails a test (README)
+   * - V4
+     - moderate
+     - The model's SNDR was one noise seed and moved by half a decibel with the seed.
+     - sndr is the SNDR of the in-band noise power averaged over seeds 1 to 4, the lowest seed is printed beside it, and the noise budget comes from the same average.
+     - model_sndr at every corner; tests/test_model_sndr.py
+   * - V5
+     - moderate
+     - The modulator bench started the ideal loop and the model from the transistors' first bit, and the cocotb cases put zero correction halfway between 01111 and 10000.
+     - Both start from the latch's forced 0 and a run whose first bit differs fails. The cocotb cases take the offset at 10000 as the model does.
+     - tests/test_modulator.py, tests/test_trim_logic.py
+   * - V6
+     - low
+     - The datasheet said the noise lines include the second integrator, three records named no revision, ota1_gain converged through the transient fallback, the README said the layout fault drops a substrate tie, and this document described the plan's review as a person's work.
+     - Each corrected. ota1_gain ramps its drive with the supply and starts from the zero state (uic), so no operating point is needed.
+     - reading; the ota1_gain run logs
+   * - V7
+     - low
+     - make, the README's first command, stopped for lack of the ota1 GDS, and CI's output did not show the project's own pending rows.
+     - make builds the layout before the main job, and make test prints signoff/pending at its end.
+     - tests/test_make.py reads make -n on a clean copy of the tree
