@@ -1,36 +1,38 @@
 # device sizes as on the sheets: model, total width, length and fingers (um)
 set size {
-    MB1  {pmos 12 3 2}
-    MB2  {pmos 12 3 2}
-    MB3  {nmos 10 8 1}
-    MB4  {pmos 12 3 2}
-    MB5  {nmos 10 8 1}
-    MT   {pmos 60 3 10}
+    MB1  {pmos 18 3 3}
+    MB2  {pmos 18 3 3}
+    MB3  {nmos 15 8 1}
+    MB4  {pmos 18 3 3}
+    MB5  {nmos 15 8 1}
+    MT   {pmos 90 3 15}
     M1   {pmos 120 3 12}
     M2   {pmos 120 3 12}
-    M3   {nmos 60 8 6}
-    M4   {nmos 60 8 6}
-    M5   {nmos 10 2 1}
-    M6   {nmos 10 2 1}
-    M7   {pmos 40 0.5 4}
-    M8   {pmos 40 0.5 4}
-    M9   {pmos 12 3 2}
-    M10  {pmos 27 4.5 6}
-    M11  {pmos 12 3 2}
-    M12  {pmos 27 4.5 6}
-    R1   {rppd 0.5 385}
-    R2   {rppd 0.5 385}
+    M3   {nmos 90 8 6}
+    M4   {nmos 90 8 6}
+    M5   {nmos 40 1 4}
+    M6   {nmos 40 1 4}
+    M7   {pmos 80 0.5 8}
+    M8   {pmos 80 0.5 8}
+    M9   {pmos 9 3 2}
+    M10  {pmos 56 4.5 14}
+    M11  {pmos 9 3 2}
+    M12  {pmos 56 4.5 14}
+    R1   {rppd 0.5 250.5}
+    R2   {rppd 0.5 211.5}
+    R3   {rhigh 0.5 16.8}
+    R4   {rhigh 0.5 11}
     bn.M1 {pmos 2.5 1 1}
     bn.M2 {pmos 2.5 1 1}
     bn.M3 {nmos 1 4 1}
     bn.M4 {nmos 1 4 1}
-    bn.M5 {pmos 7.2 3 1}
+    bn.M5 {pmos 10.8 3 1}
     bn.M6 {nmos 1.2 1.2 1}
-    bp.M1 {nmos 0.15 0.13 1}
-    bp.M2 {nmos 0.15 0.13 1}
-    bp.M3 {pmos 2 1 1}
-    bp.M4 {pmos 2 1 1}
-    bp.M5 {nmos 6 8 1}
+    bp.M1 {nmos 0.5 0.13 1}
+    bp.M2 {nmos 0.5 0.13 1}
+    bp.M3 {pmos 4 1 1}
+    bp.M4 {pmos 4 1 1}
+    bp.M5 {nmos 15 8 1}
     sw.n {nmos 0.15 0.13 1}
     sw.p {pmos 0.3 0.13 1}
     C1   {cmim 14 14}
@@ -49,7 +51,7 @@ set drop 0.6
 set tap_zone 1.4
 set gate_zone 1.2
 set margin 0.6
-set resistor_segments 14
+set resistor_segments 15
 set resistor_pitch 1.2
 set riser_pitch 0.8
 set cross_reach 0.7
@@ -762,21 +764,24 @@ set row3 [list {well tail} [dummy M1 tail] \
 # current sources in two common centroids, the first ending in sn and the
 # second in sp, so that sp and sn have the same number of drain strips
 set row4 [list {well vdd} \
-    [transistor x1_M5 bn.M5 vdd x1_tail ibias] \
-    [transistor MB4 MB4 vdd vrn ibias] \
-    [transistor MB1 MB1 vdd ibias ibias] \
-    [transistor MB2 MB2 vdd nbias ibias] \
     [dummy M11 vdd] \
     [centroid fixed_sources {M11 sn} {M9 sp} vdd ibias] \
     [dummy M9 vdd] \
     [dummy M10 vdd] \
     [centroid trimmed_sources {M10 sp} {M12 sn} vdd ctrl] \
-    [dummy M12 vdd] \
+    [dummy M12 vdd]]
+
+# bias mirror, tail source and booster_n tails
+set row5 [list {well vdd} \
+    [transistor x1_M5 bn.M5 vdd x1_tail ibias] \
+    [transistor MB4 MB4 vdd vrn ibias] \
+    [transistor MB1 MB1 vdd ibias ibias] \
+    [transistor MB2 MB2 vdd nbias ibias] \
     [transistor MT MT vdd tail ibias 1] \
     [transistor x2_M5 bn.M5 vdd x2_tail ibias 1]]
 
 # cmfb1 switches
-set row5 [list \
+set row6 [list \
     [transistor x5_MN6 sw.n outp x5_tpa p1] \
     [transistor x5_MN1 sw.n refp x5_tpa p2] \
     [transistor x5_MN7 sw.n outp x5_tpb p1] \
@@ -788,7 +793,7 @@ set row5 [list \
     [transistor x5_MN3 sw.n refp x5_tna p2 1] \
     [transistor x5_MN8 sw.n outn x5_tna p1 1]]
 
-set row6 [list {well vdd} \
+set row7 [list {well vdd} \
     [transistor x5_MP6 sw.p outp x5_tpa p1b] \
     [transistor x5_MP1 sw.p refp x5_tpa p2b] \
     [transistor x5_MP7 sw.p outp x5_tpb p1b] \
@@ -798,20 +803,28 @@ set row6 [list {well vdd} \
     [transistor x5_MP3 sw.p refp x5_tna p2b 1] \
     [transistor x5_MP8 sw.p outn x5_tna p1b 1]]
 
-set row_list [list $row0 $row1 $row2 $row3 $row4 $row5 $row6]
-set row_type {nmos nmos pmos pmos pmos nmos pmos}
+set row_list [list $row0 $row1 $row2 $row3 $row4 $row5 $row6 $row7]
+set row_type {nmos nmos pmos pmos pmos pmos nmos pmos}
 
-# the generator's bent rppd draws a broken last contact, so each resistor
-# is made of straight segments in series with both ends at the bottom
-proc resistor {name key} {
-    lassign [dict get $::size $key] model width length
-    set segment [snap [expr {$length / double($::resistor_segments)}]]
-    for {set k 0} {$k < $::resistor_segments} {incr k} {
-        generate ${name}_$k rppd [list w $width l $segment m 1 nx 1 snake 0 bar 0 guard 0]
+# the generator's bent rppd draws a broken last contact, so each rppd is
+# made of straight segments in series, and a chain of an odd count of rppd
+# segments and one rhigh has both ends at the bottom
+proc resistor {name count} {
+    lassign [dict get $::size $name] model width length
+    set segment [snap [expr {$length / double($count)}]]
+    set parts {}
+    for {set k 0} {$k < $count} {incr k} {
+        generate ${name}_$k $model [list w $width l $segment m 1 nx 1 snake 0 bar 0 guard 0]
+        dict set ::cells ${name}_$k l $segment
+        lappend parts ${name}_$k
     }
+    return $parts
 }
-resistor R1 R1
-resistor R2 R2
+set vrn_chain [concat [resistor R1 $resistor_segments] [resistor R3 1]]
+set vrp_chain [concat [resistor R4 1] [resistor R2 $resistor_segments]]
+if {[llength $vrn_chain] % 2 || [llength $vrp_chain] % 2} {
+    error "a resistor chain with an odd count of segments ends at the top"
+}
 
 # caps, p side on the left
 set cap_list {{C3 x5_tpa x5_bottom} {C4 x5_tpb x5_bottom} {C1 outp ctrl_b}
@@ -870,30 +883,43 @@ for {set index 0} {$index < $count} {incr index} {
     }
 }
 
-# resistors beside the sinks, both ends down into the lowest channel
-proc place_resistor {name x bottom ends} {
-    set length [expr {[lindex [dict get $::size $name] 2] / double($::resistor_segments)}]
-    set pad [expr {$length / 2.0 + 0.28}]
-    set center [expr {$bottom + 0.5 + $pad}]
-    set last [expr {$::resistor_segments - 1}]
-    for {set k 0} {$k <= $last} {incr k} {
-        set sx [expr {$x + $k * $::resistor_pitch}]
-        put ${name}_$k $sx $center
-        if {$k < $last} {
-            set py [expr {$k % 2 ? $center - $pad : $center + $pad}]
-            rect metal2 [expr {$sx - 0.18}] [expr {$py - 0.185}] [expr {$sx + $::resistor_pitch + 0.18}] [expr {$py + 0.185}]
-        }
+# resistor chains beside the sinks, every lower contact on one line and
+# both ends down into the lowest channel
+proc place_chain {segments x bottom ends} {
+    set low [expr {$bottom + 0.5}]
+    set tops {}
+    set k 0
+    foreach segment $segments {
+        set pad [expr {[dict get $::cells $segment l] / 2.0 + 0.28}]
+        put $segment [expr {$x + $k * $::resistor_pitch}] [expr {$low + $pad}]
+        lappend tops [expr {$low + 2 * $pad}]
+        incr k
     }
-    pin 0 [lindex $ends 0] $x [expr {$center - $pad}] down
-    pin 0 [lindex $ends 1] [expr {$x + $last * $::resistor_pitch}] [expr {$center - $pad}] down
+    set last [expr {$k - 1}]
+    for {set k 0} {$k < $last} {incr k} {
+        set left [expr {$x + $k * $::resistor_pitch}]
+        set right [expr {$left + $::resistor_pitch}]
+        if {$k % 2} {
+            rect metal2 [expr {$left - 0.18}] [expr {$low - 0.185}] [expr {$right + 0.18}] [expr {$low + 0.185}]
+            continue
+        }
+        lassign [lrange $tops $k [expr {$k + 1}]] top_left top_right
+        set high [expr {max($top_left, $top_right)}]
+        rect metal2 [expr {$left - 0.18}] [expr {$high - 0.185}] [expr {$right + 0.18}] [expr {$high + 0.185}]
+        # the shorter segment reaches the strap over its own body
+        set short [expr {$top_left < $top_right ? $left : $right}]
+        rect metal2 [expr {$short - 0.18}] [expr {min($top_left, $top_right) - 0.185}] [expr {$short + 0.18}] $high
+    }
+    pin 0 [lindex $ends 0] $x $low down
+    pin 0 [lindex $ends 1] [expr {$x + $last * $::resistor_pitch}] $low down
 }
 
 set bottom [dict get $rows 0 bottom]
 set inner_left [expr {min([lindex [dict get $rows 0 groups] 0 1], [lindex [dict get $rows 1 groups] 0 1])}]
 set inner_right [expr {max([lindex [dict get $rows 0 groups] end 2], [lindex [dict get $rows 1 groups] end 2])}]
-set span [expr {($resistor_segments - 1) * $resistor_pitch}]
-place_resistor R1 [expr {$inner_left - 4.0 - $span}] $bottom {vrn vss}
-place_resistor R2 [expr {$inner_right + 4.0}] $bottom {vdd vrp}
+set span [expr {([llength $vrn_chain] - 1) * $resistor_pitch}]
+place_chain $vrn_chain [expr {$inner_left - 4.0 - $span}] $bottom {vrn vss}
+place_chain $vrp_chain [expr {$inner_right + 4.0}] $bottom {vdd vrp}
 
 # cap row: bottom plate tab outside, top plate strap toward the middle
 set cap_width 0
