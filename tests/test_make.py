@@ -1,3 +1,4 @@
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -15,7 +16,10 @@ def clean_tree(tmp_path_factory):
 
 
 def planned(tree, target):
-    result = subprocess.run(["make", "-n", target], cwd=tree, capture_output=True, text=True, check=True)
+    # under make test this runs inside a make, whose level and flags would add "Entering directory" lines
+    environment = {name: value for name, value in os.environ.items() if name not in ("MAKELEVEL", "MAKEFLAGS", "MFLAGS")}
+    result = subprocess.run(["make", "--no-print-directory", "-n", target], cwd=tree, env=environment,
+                            capture_output=True, text=True, check=True)
     return result.stdout.splitlines()
 
 
@@ -37,7 +41,7 @@ def test_main_job_builds_the_layout_first(clean_tree):
 def test_ci_job_builds_the_layout_and_prints_pending(clean_tree):
     lines = planned(clean_tree, "test")
     layout = first_line(lines, "layout/ota1.tcl")
-    tests = first_line(lines, "pytest")
+    tests = first_line(lines, "python3 -m pytest")
     signoff = first_line(lines, "signoff run")
     pending = first_line(lines, "cat signoff/pending")
     assert layout < tests < signoff < pending
