@@ -238,5 +238,8 @@ Latch pacer open through the supply ramp (slow_cold)
 stb without an operating point on a stale extraction
    With an ota1 layout drawn before every net was labelled, stb stopped at typ with "singular matrix" at xdut.xint1.xota.nbias and xdut.xint1.xota.vrp, because its monitor probes named nets that the extraction did not have. Every routed net now carries a label, and stb runs at every corner.
 
+make -n test read inside make test
+   The test that reads ``make -n`` on a clean copy of the tree passed alone but failed in the first clean-clone CI run, because under ``make test`` the inner make inherited the outer make's level and printed "Entering directory" with the temporary path, which holds the word pytest. The test now runs make without the outer make's level and flags and with ``--no-print-directory``, and looks for the whole command ``python3 -m pytest``.
+
 DC sweep ended by the bench's time-out
    ``make dc_sweep`` was started with 16 cases on three cores beside four other whole-circuit runs, so each ran at about a third of a core, and signoff ended every case at the bench's time-out of 60 minutes of wall time before it could finish (the record showed each as not run to the end). The sweep is run through ``make dc_sweep``, one case a core (``JOBS``, 8), with nothing else beside it.
