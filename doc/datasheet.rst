@@ -132,7 +132,7 @@ For each bit the search sets the trial bit, waits 16 cycles for the loop to sett
 Performance
 -----------
 
-Every figure below was printed by the clean-clone CI run of 827060a (signoff run on signoff/modulator.toml and signoff/ota1.toml). Extracted means the capacitance-only extraction of ota1 with every other block on its schematic. Model means the Python model with its parameters from block simulations of that view at the same corner.
+Every figure below was printed by the clean-clone CI run of fe7d58c (signoff run on signoff/modulator.toml and signoff/ota1.toml). Extracted means the capacitance-only extraction of ota1, with the n-well capacitance that tools/nwell.py lists added, and every other block on its schematic. Model means the Python model with its parameters from block simulations of that view at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -144,118 +144,125 @@ Every figure below was printed by the clean-clone CI run of 827060a (signoff run
      - slow_cold
      - slow_hot
      - fast_hot
-   * - SNDR, -6 dBFS, 0.5 Hz to 1 kHz
+   * - SNDR, -6 dBFS, 0.5 Hz to 1 kHz, noise averaged over four seeds
      - at least 78 dB
      - model
-     - 78.90 dB
-     - 79.32 dB
-     - 78.62 dB
-     - 78.21 dB
+     - 79.41 dB
+     - 79.85 dB
+     - 78.98 dB
+     - 78.70 dB
    * - ones density against the ideal loop, 0.3 of full scale, 400 cycles
      - within 0.01
      - extracted
      - 0.0025
      - 0.0025
-     - 0
+     - 0.0025
      - 0.0025
    * - ones density, model against transistors, same 400 cycles
      - within 0.01
      - model and extracted
      - 0
      - 0
-     - 0
-     - 0
+     - 0.0025
+     - 0.0025
    * - supply power (vdd and reference pins)
      - at most 50 uW at typ
      - extracted
-     - 31.1 uW
-     - 22.1 uW
-     - 28.0 uW
-     - 45.2 uW
+     - 32.8 uW
+     - 23.3 uW
+     - 29.5 uW
+     - 47.7 uW
    * - first OTA DC gain, lowest over ±0.3 V differential output
      - at least 80 dB
      - extracted
-     - 87.8 dB
-     - 88.9 dB
-     - 85.3 dB
-     - 85.4 dB
+     - 86.7 dB
+     - 87.9 dB
+     - 84.2 dB
+     - 84.5 dB
+   * - smallest saturation margin in the first OTA at ±0.3 V output
+     - at least 50 mV (project)
+     - extracted
+     - 64.9 mV
+     - 62.0 mV
+     - 58.9 mV
+     - 61.6 mV
    * - first integrator settling to 0.05 %, doublet tail included
      - at most 1500 ns
      - extracted
-     - 923 ns
-     - 1144 ns
-     - 1092 ns
-     - 753 ns
+     - 939 ns
+     - 1161 ns
+     - 1109 ns
+     - 775 ns
    * - integrator phase margin, first and second
      - at least 55 deg
      - extracted
-     - 84.5, 79.7
-     - 85.9, 85.4
-     - 85.3, 82.1
-     - 83.8, 78.3
+     - 84.9, 79.7
+     - 85.8, 85.5
+     - 85.6, 82.2
+     - 84.3, 78.4
    * - booster loop phase margin, lowest of four
      - at least 45 deg
      - extracted
-     - 49.6
-     - 50.0
-     - 49.1
-     - 48.6
+     - 67.2
+     - 67.0
+     - 67.6
+     - 67.4
    * - common-mode loop phase margin, first and second
      - at least 45 deg
      - extracted
      - 87.4, 79.7
-     - 85.9, 76.9
-     - 87.0, 79.5
-     - 87.4, 79.7
+     - 86.9, 77.0
+     - 87.4, 79.6
+     - 87.5, 79.8
    * - every branch within 5 % of its current after a 10 us supply ramp
      - at most 50 us
      - extracted
-     - 11.9 us
-     - 13.5 us
-     - 11.9 us
+     - 12.3 us
+     - 16.0 us
+     - 14.8 us
      - 11.9 us
    * - input-referred offset before trim, mean ±3 sigma of 20 seeds
      - reported, within ±23 mV
      - extracted
-     - -2.58 to 1.02 mV
-     - -2.60 to 1.25 mV
-     - -2.69 to 0.91 mV
-     - -2.64 to 0.78 mV
+     - -3.10 to 1.19 mV
+     - -3.32 to 1.44 mV
+     - -3.89 to 1.17 mV
+     - -3.24 to 1.02 mV
    * - input-referred offset after trim, 20 seeds
      - within ±3 mV
      - extracted and model search
-     - -0.81 to 0.89 mV
-     - -0.60 to 0.83 mV
-     - -0.93 to 0.96 mV
-     - -0.98 to 1.02 mV
+     - -0.84 to 0.96 mV
+     - -0.72 to 0.86 mV
+     - -0.88 to 0.96 mV
+     - -0.94 to 1.15 mV
    * - trim step, mean of the five bits
      - 
      - extracted
-     - 1.59 to 1.82 mV
-     - 1.44 to 1.68 mV
-     - 1.69 to 2.07 mV
-     - 1.87 to 2.10 mV
-   * - trim range
-     - 
+     - 1.77 to 2.04 mV
+     - 1.56 to 1.84 mV
+     - 2.03 to 2.30 mV
+     - 2.10 to 2.37 mV
+   * - trim range, each way
+     - at least 23 mV (project)
      - extracted
-     - ±24.7 to ±28.2 mV
-     - ±22.4 to ±26.0 mV
-     - ±26.3 to ±32.2 mV
-     - ±29.1 to ±32.6 mV
+     - 27.5 to 31.7 mV
+     - 24.3 to 28.6 mV
+     - 31.6 to 35.8 mV
+     - 32.6 to 36.7 mV
 
-The stretch figure of 86 dB at typ is not reached (78.90 dB, see Known limits). The trim search logic meets its rows in Icarus and after routing: no failed check in 34 searches and no unknown output after a reset in the middle of a search, 1952.06 ns of setup slack and 0.179 ns of hold slack at the slow and fast corners with a 5 % derate, and no routing, antenna or design-rule violation.
+The stretch figure of 86 dB at typ is not reached (79.41 dB, see Known limits). The trim search logic meets its rows in Icarus and after routing: no failed check in 34 searches and no unknown output after a reset in the middle of a search, 1952.06 ns of setup slack and 0.179 ns of hold slack at the slow and fast corners with a 5 % derate, and no routing, antenna or design-rule violation.
 
 .. image:: ota1_gain.png
 
-DC gain of the first OTA against differential output at the four corners (ota1_gain bench, extracted ota1).
+DC gain of the first OTA against differential output at the four corners (clean-clone CI run of fe7d58c, ota1_gain bench, extracted ota1).
 
 .. image:: int1_settle.png
 
-Error of the first integrator after a 0.375 V reversing step on Cs1, from the start of phase 2 (int1_settle bench, extracted ota1). The dashed line is 0.05 % of the step.
+Error of the first integrator after a 0.375 V reversing step on Cs1, from the start of phase 2 (clean-clone CI run of fe7d58c, int1_settle bench, extracted ota1). The dashed line is 0.05 % of the step.
 
 .. image:: offset.png
 
-Offset before and after the power-up search over the 20 mismatch seeds at each corner (offset bench, extracted ota1, search on the loop model).
+Offset before and after the power-up search over the 20 mismatch seeds at each corner (clean-clone CI run of fe7d58c, offset bench, extracted ota1, search on the loop model).
 
 Trim search logic
 -----------------
@@ -267,7 +274,7 @@ The self-checking testbench (benches/trim_testbench.py, cocotb in Icarus) closes
 Noise budget as simulated
 -------------------------
 
-model_sndr simulates each integrator's OTA held in phase 2 with its capacitors (ngspice .noise, operating point from a servo on the held circuit), the first integrator's phase-2 step (settling and slewing) and each OTA's gain over its output swing, all on the extracted ota1 and the schematics of the other blocks, and then runs the loop model for 524,288 cycles of a -6 dBFS sine near 370 Hz. kT/C follows each corner's sampling capacitance and temperature. ngspice has no periodic noise analysis and its devices are silent in transient, so the thermal and flicker lines are estimates from .noise: flicker is the sum of the devices' flicker generators, and the thermal line is the white level over a noise bandwidth of 1/(4 tau) with tau the fitted time constant of phase 2. Both lines are the first integrator's alone. The model also adds the second integrator's thermal and flicker noise inside the loop, where the first integrator's gain shapes it, so the total includes it but no line reports it. Figures are input-referred and differential, in band (0.5 Hz to 1 kHz), in units of 1e-10 V², from the clean-clone CI run of 827060a.
+model_sndr simulates each integrator's OTA held in phase 2 with its capacitors (ngspice .noise, operating point from a servo on the held circuit), the first integrator's phase-2 step (settling and slewing) and each OTA's gain over its output swing, all on the extracted ota1 and the schematics of the other blocks, and then runs the loop model for 524,288 cycles of a -6 dBFS sine near 370 Hz. kT/C follows each corner's sampling capacitance and temperature. ngspice has no periodic noise analysis and its devices are silent in transient, so the thermal and flicker lines are estimates from .noise: flicker is the sum of the devices' flicker generators, and the thermal line is the white level over a noise bandwidth of 1/(4 tau) with tau the fitted time constant of phase 2. Both lines are the first integrator's alone. The model also adds the second integrator's thermal and flicker noise inside the loop, where the first integrator's gain shapes it, so the total includes it but no line reports it. Figures are input-referred and differential, in band (0.5 Hz to 1 kHz), in units of 1e-10 V², averaged over noise seeds 1 to 4, from the clean-clone CI run of fe7d58c.
 
 .. list-table::
    :header-rows: 1
@@ -280,22 +287,22 @@ model_sndr simulates each integrator's OTA held in phase 2 with its capacitors (
      - fast_hot
    * - kT/C
      - 1.10
-     - 0.90
-     - 0.74
-     - 0.93
-     - 1.14
+     - 0.85
+     - 0.71
+     - 0.89
+     - 1.08
    * - OTA thermal noise sampled in phase 2 (estimate)
      - 0.37
-     - 0.57
+     - 0.58
      - 0.46
      - 0.60
-     - 0.75
+     - 0.76
    * - flicker (estimate)
      - 0.80
-     - 1.59
+     - 1.21
+     - 1.09
+     - 1.51
      - 1.44
-     - 1.96
-     - 1.86
    * - quantization
      - 1.11
      - 0.91
@@ -304,40 +311,40 @@ model_sndr simulates each integrator's OTA held in phase 2 with its capacitors (
      - 0.91
    * - distortion from gain and settling
      - 0.30
-     - 0.002
      - 0.004
-     - 0.005
+     - 0.004
      - 0.003
+     - 0.005
    * - total
      - 3.78
-     - 4.05
-     - 3.67
-     - 4.32
-     - 4.75
+     - 3.60
+     - 3.25
+     - 3.98
+     - 4.24
    * - SNDR at -6 dBFS (dB)
      - 79.2
-     - 78.90
-     - 79.32
-     - 78.62
-     - 78.21
+     - 79.41
+     - 79.85
+     - 78.98
+     - 78.70
 
-78 dB allows 4.95e-10 V². Flicker is the largest line at every corner and about twice its plan share. At fast_hot the PMOS output-branch sources carry about a third of it, the NMOS folding sinks and the input pair about a fifth each, and the booster_n input pairs most of the rest (flicker generators of the held deck at 1 kHz). The fitted time constant of phase 2 is 80 ns at fast_hot and 95 to 116 ns at the other corners, because each first-integrator output carries 2 pF to narrow the band of the sampled OTA noise.
+78 dB allows 4.95e-10 V². Flicker is the largest line at every corner and up to twice its plan share. In the run of 827060a, before the headroom resize, the PMOS output-branch sources carried about a third of it at fast_hot, the NMOS folding sinks and the input pair about a fifth each, and the booster_n input pairs most of the rest (flicker generators of the held deck at 1 kHz); that split was not read again after the resize. The fitted time constant of phase 2 is 80 ns at fast_hot and 95 to 116 ns at the other corners, because each first-integrator output carries 2 pF to narrow the band of the sampled OTA noise.
 
 .. image:: spectrum.png
 
-Output spectrum of the model at fast_hot for a -6 dBFS sine (clean-clone CI run of 827060a, model_sndr, extracted ota1).
+Output spectrum of the model at fast_hot for a -6 dBFS sine, noise seed 1 (clean-clone CI run of fe7d58c, model_sndr, extracted ota1).
 
 .. image:: sndr_level.png
 
-SNDR against input level on the model at typ and fast_hot (make sndr_sweep, doc/sndr_sweep.rst).
+SNDR against input level on the model at typ and fast_hot (make sndr_sweep on revision 827060a with uncommitted changes, one noise seed, before the redraw and the headroom resize; the sweep on 2fbcfc4 stopped at the bench's time limit, doc/sndr_sweep.rst).
 
 Known limits
 ------------
 
-The stretch figure of 86 dB SNDR at typical is out of reach for this loop. The model gives 78.90 dB at typ, and its quantization noise alone limits a second-order single-bit loop at OSR 128 to about 85 dB for a -6 dBFS sine. A third-order loop with larger sampling capacitors is the route to it, and chopping of the first OTA would remove most of the flicker line.
+The stretch figure of 86 dB SNDR at typical is out of reach for this loop. The model gives 79.41 dB at typ, and its quantization noise alone limits a second-order single-bit loop at OSR 128 to about 85 dB for a -6 dBFS sine. A third-order loop with larger sampling capacitors is the route to it, and chopping of the first OTA would remove most of the flicker line.
 
-The SNDR margin at fast_hot is about 0.2 dB, and the thermal and flicker lines are estimates from .noise rather than a periodic noise analysis.
+The SNDR margin at fast_hot is about 0.7 dB on the noise averaged over four seeds (0.5 dB on the lowest seed), and the thermal and flicker lines are estimates from .noise rather than a periodic noise analysis.
 
-pm_boost_p2 is the lowest booster margin, 48.6 deg at fast_hot on the extracted ota1, because the common-mode sources that were made larger for flicker load the node that booster_p holds.
+With the pins at plus or minus full scale while short is high, some mismatch samples read an offset up to 2.75 mV away from the one at the common mode (slow_hot, offset bench), so a search run while the pins carry a large signal can end that far from the trim that the common mode gives. The cause was not investigated.
 
 rst_n of the trim search is not synchronised inside the block, so the power-on reset must release it between 2 ns and 100 ns after a rising clock edge.

@@ -135,7 +135,7 @@ The plan was reviewed before design work by reading it against the specification
    * - V1
      - serious
      - The offset bench never bounded the held scale, and a CI run read 0.867 at slow_hot sample 6 against 1.01 to 1.04 elsewhere.
-     - The calibration cycle at 11111 was the first cycle after rst fell, which still settles from the release. It now follows a change cycle, which brings every sample to 1.00 to 1.03 in the runs on the schematic (20 samples at slow_cold and fast_hot, 6 at slow_hot), and a sample whose held scale lies outside 0.95 to 1.10 or whose bit steps lie outside 0.6 to 1.5 times the planned step fails.
+     - The calibration cycle at 11111 was the first cycle after rst fell, which still settles from the release. It now follows a change cycle, which brings every sample to 0.995 to 1.022 in the clean-clone CI run of fe7d58c (20 samples at every corner), and a sample whose held scale lies outside 0.95 to 1.10 or whose bit steps lie outside 0.6 to 1.5 times the planned step fails.
      - tests/test_offset.py (a garbled calibration, steps far from plan, the bound's temperature); the offset bench at every corner
    * - V2
      - serious

@@ -11,62 +11,79 @@ A second-order, single-bit switched-capacitor delta-sigma modulator for the ECG 
  bias (beta multiplier) ─ every branch
 ```
 
-Every block exists on transistors, and ota1 with its boosters and cmfb1 is drawn in Magic (layout/ota1.tcl, picture in doc/ota1_layout.png), so every bench simulates its capacitance-only extraction. The other blocks are simulated from their schematics. A Python model of the loop (model/) takes its parameters from block simulations at each corner and gives the SNDR, and rtl/trim_search.sv searches the trim code at power-up, checked in Icarus against the same search in Python and taken through the stock OpenROAD flow on sg13g2_stdcell. doc/datasheet.rst is the reference manual. signoff/pending lists what is still not met.
+Every block exists on transistors, and ota1 with its boosters and cmfb1 is drawn in Magic (layout/ota1.tcl, picture in doc/ota1_layout.png), so every bench simulates its capacitance-only extraction. The kit's Magic rules give n-wells no capacitance, so tools/nwell.py lists every n-well of the drawn ota1 with its net and the kit's junction capacitance, and every bench adds the wells on inner nets (tail and vrp) from build/layout/ota1_wells.spice. The other blocks are simulated from their schematics. A Python model of the loop (model/) takes its parameters from block simulations at each corner and gives the SNDR, and rtl/trim_search.sv searches the trim code at power-up, checked in Icarus against the same search in Python and taken through the stock OpenROAD flow on sg13g2_stdcell. doc/datasheet.rst is the reference manual. signoff/pending lists what is still not met.
 
 ## Results
 
-Figures come from ngspice 45 with the kit's PSP models, junction areas from the kit's own formula, the capacitance-only extraction of ota1 (its boosters and cmfb1 included) and the schematics of every other block. Unless a row says otherwise they were printed by the clean-clone CI run of commit 827060a (`bash .ci/run` with an empty HOME, `signoff run` on both configurations). The view column says where a figure comes from: extracted (the extracted ota1 with the other blocks on their schematics, which signoff's own report calls schematic), model (the Python model with parameters from block simulations of that view at the same corner) or logic. The corners are typ (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, 0 C), slow_hot (ss, 1.08 V, 70 C) and fast_hot (ff, 1.32 V, 70 C).
+Figures come from ngspice 45 with the kit's PSP models, junction areas from the kit's own formula, the capacitance-only extraction of ota1 (its boosters and cmfb1 included) with its n-well capacitance added, and the schematics of every other block. Unless a row says otherwise they were printed by the clean-clone CI run of commit fe7d58c (`bash .ci/run` with an empty HOME, `signoff run` on both configurations). The view column says where a figure comes from: extracted (the extracted ota1 with the other blocks on their schematics, which signoff's own report calls schematic), model (the Python model with parameters from block simulations of that view at the same corner) or logic. The corners are typ (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, 0 C), slow_hot (ss, 1.08 V, 70 C) and fast_hot (ff, 1.32 V, 70 C).
 
 | row | bench | view | limit | typ | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|---|---|
-| ota1_gain (modulator configuration) | ota1_gain | extracted | at least 80 dB | 87.8 dB | 88.9 dB | 85.3 dB | 85.4 dB |
-| ota1_gain_extracted (signoff/ota1.toml) | ota1_gain | extracted | at least 80 dB | 87.8 dB | 88.9 dB | 85.3 dB | 85.4 dB |
-| int1_settle | int1_settle | extracted | at most 1500 ns | 923 ns | 1144 ns | 1092 ns | 753 ns |
-| pm_int1 | stb | extracted | at least 55 deg | 84.5 | 85.9 | 85.3 | 83.8 |
-| pm_int2 | stb | extracted | at least 55 deg | 79.7 | 85.4 | 82.1 | 78.3 |
-| pm_boost_n1, n2 | stb | extracted | at least 45 deg | 54.8, 53.9 | 55.0, 54.0 | 55.3, 54.4 | 54.3, 53.4 |
-| pm_boost_p1, p2 | stb | extracted | at least 45 deg | 52.2, 49.6 | 52.7, 50.0 | 51.9, 49.1 | 51.2, 48.6 |
-| pm_cmfb1 | stb | extracted | at least 45 deg | 87.4 | 85.9 | 87.0 | 87.4 |
-| pm_cmfb2 | stb | extracted | at least 45 deg | 79.7 | 76.9 | 79.5 | 79.7 |
-| startup | startup | extracted | at most 50 us | 11.9 us | 13.5 us | 11.9 us | 11.9 us |
-| vg1_after_reset, vg2_after_reset | startup | extracted | 0.25 to 0.35 V | 0.299, 0.302 V | 0.299, 0.299 V | 0.300, 0.305 V | 0.300, 0.308 V |
-| offset_before_trim, 3 sigma of 20 seeds | offset | extracted | within ±23 mV | -2.58 to 1.02 mV | -2.60 to 1.25 mV | -2.69 to 0.91 mV | -2.64 to 0.78 mV |
-| offset_after_trim, 20 seeds | offset | extracted and model search | within ±3 mV | -0.81 to 0.89 mV | -0.60 to 0.83 mV | -0.93 to 0.96 mV | -0.98 to 1.02 mV |
-| trim step, mean of the five bits | offset | extracted | | 1.59 to 1.82 mV | 1.44 to 1.68 mV | 1.69 to 2.07 mV | 1.87 to 2.10 mV |
-| carry step 01111 to 10000 | offset | extracted | | 0.86 to 1.10 LSB | 0.85 to 1.12 LSB | 0.87 to 1.09 LSB | 0.88 to 1.08 LSB |
-| trim range | offset | extracted | | ±24.7 to ±28.2 mV | ±22.4 to ±26.0 mV | ±26.3 to ±32.2 mV | ±29.1 to ±32.6 mV |
-| sndr, -6 dBFS, 0.5 Hz to 1 kHz | model_sndr | model | at least 78 dB | 78.90 dB | 79.32 dB | 78.62 dB | 78.21 dB |
-| sndr_stretch (printed, gates nothing) | model_sndr | model | at least 86 dB at typ | 78.90 dB | | | |
+| ota1_gain (modulator configuration) | ota1_gain | extracted | at least 80 dB | 86.7 dB | 87.9 dB | 84.2 dB | 84.5 dB |
+| ota1_gain_extracted (signoff/ota1.toml) | ota1_gain | extracted | at least 80 dB | 86.7 dB | 87.9 dB | 84.2 dB | 84.5 dB |
+| ota1_headroom (project row) | ota1_gain | extracted | at least 50 mV | 64.9 mV | 62.0 mV | 58.9 mV | 61.6 mV |
+| int1_settle | int1_settle | extracted | at most 1500 ns | 939 ns | 1161 ns | 1109 ns | 775 ns |
+| pm_int1 | stb | extracted | at least 55 deg | 84.9 | 85.8 | 85.6 | 84.3 |
+| pm_int2 | stb | extracted | at least 55 deg | 79.7 | 85.5 | 82.2 | 78.4 |
+| pm_boost_n1, n2 | stb | extracted | at least 45 deg | 67.2, 67.2 | 67.0, 67.0 | 67.6, 67.6 | 67.4, 67.4 |
+| pm_boost_p1, p2 | stb | extracted | at least 45 deg | 80.9, 80.9 | 78.5, 78.5 | 80.4, 80.3 | 82.4, 82.4 |
+| pm_cmfb1 | stb | extracted | at least 45 deg | 87.4 | 86.9 | 87.4 | 87.5 |
+| pm_cmfb2 | stb | extracted | at least 45 deg | 79.7 | 77.0 | 79.6 | 79.8 |
+| startup | startup | extracted | at most 50 us | 12.3 us | 16.0 us | 14.8 us | 11.9 us |
+| vg1_after_reset, vg2_after_reset | startup | extracted | 0.25 to 0.35 V | 0.300, 0.294 V | 0.300, 0.293 V | 0.300, 0.296 V | 0.301, 0.298 V |
+| offset_before_trim, mean ±3 sigma of 20 seeds | offset | extracted | within ±23 mV | -3.10 to 1.19 mV | -3.32 to 1.44 mV | -3.89 to 1.17 mV | -3.24 to 1.02 mV |
+| offset_after_trim, 20 seeds | offset | extracted and model search | within ±3 mV | -0.84 to 0.96 mV | -0.72 to 0.86 mV | -0.88 to 0.96 mV | -0.94 to 1.15 mV |
+| trim_range (project row), 20 seeds | offset | extracted | at least 23 mV | 27.5 to 31.7 mV | 24.3 to 28.6 mV | 31.6 to 35.8 mV | 32.6 to 36.7 mV |
+| trim step, mean of the five bits | offset | extracted | | 1.77 to 2.04 mV | 1.56 to 1.84 mV | 2.03 to 2.30 mV | 2.10 to 2.37 mV |
+| carry step 01111 to 10000 | offset | extracted | | 0.86 to 1.05 LSB | 0.87 to 1.07 LSB | 0.89 to 1.05 LSB | 0.88 to 1.04 LSB |
+| held scale of the offset bench | offset | extracted | 0.95 to 1.10 | 1.011 to 1.016 | 0.995 to 1.009 | 1.006 to 1.020 | 1.019 to 1.022 |
+| sndr, -6 dBFS, 0.5 Hz to 1 kHz, noise averaged over seeds 1 to 4 | model_sndr | model | at least 78 dB | 79.41 dB | 79.85 dB | 78.98 dB | 78.70 dB |
+| lowest single seed (printed, gates nothing) | model_sndr | model | | 79.16 dB | 79.59 dB | 78.62 dB | 78.51 dB |
+| sndr_stretch (printed, gates nothing) | model_sndr | model | at least 86 dB at typ | 79.41 dB | | | |
 | clkgen_gap, clkgen_select_gap | clkgen | schematic | at least 2 ns | 4.33, 4.44 ns | 8.03, 8.32 ns | 7.83, 8.08 ns | 2.92, 2.97 ns |
 | clkgen_lead | clkgen | schematic | at least 0.5 ns | 1.78 ns | 3.22 ns | 3.14 ns | 1.09 ns |
 | clkgen_dac_overlap | clkgen | schematic | at most 0.1 V | 0.005 V | 0.004 V | 0.003 V | 0.006 V |
 | clkgen_rstc | clkgen | schematic | at least 1 ns | 4.9 ns | 9.2 ns | 8.9 ns | 3.2 ns |
 | clkgen_logic | clkgen | schematic | 0 | 0 | 0 | 0 | 0 |
-| function_typ, function (density error, 400 cycles at 0.3 of full scale) | modulator | extracted | at most 0.01 | 0.0025 | 0.0025 | 0 | 0.0025 |
-| agreement (model against transistors, same 400 cycles) | modulator | model and extracted | at most 0.01 | 0 | 0 | 0 | 0 |
-| power | modulator | extracted | at most 50 uW at typ | 31.1 uW | 22.1 uW | 28.0 uW | 45.2 uW |
-| vg1_level, vg2_level | modulator | extracted | 0.25 to 0.35 V | 0.299, 0.302 V | 0.299, 0.299 V | 0.300, 0.305 V | 0.300, 0.308 V |
-| short_vg1_level | short_mode | extracted | 0.25 to 0.35 V | 0.299 V | 0.299 V | 0.300 V | 0.300 V |
+| function_typ, function (density error, 400 cycles at 0.3 of full scale) | modulator | extracted | at most 0.01 | 0.0025 | 0.0025 | 0.0025 | 0.0025 |
+| agreement (model against transistors, same 400 cycles) | modulator | model and extracted | at most 0.01 | 0 | 0 | 0.0025 | 0.0025 |
+| power | modulator | extracted | at most 50 uW at typ | 32.8 uW | 23.3 uW | 29.5 uW | 47.7 uW |
+| vg1_level, vg2_level | modulator | extracted | 0.25 to 0.35 V | 0.300, 0.294 V | 0.299, 0.293 V | 0.300, 0.296 V | 0.300, 0.298 V |
+| short_vg1_level | short_mode | extracted | 0.25 to 0.35 V | 0.300 V | 0.299 V | 0.300 V | 0.300 V |
 
 | row | bench | view | limit | figure |
 |---|---|---|---|---|
-| trim_bench | trim_bench | logic, Icarus with the Python loop model | 0 failures | 0 failures in 34 searches (817,288 cycles) |
+| trim_bench | trim_bench | logic, Icarus with the Python loop model | 0 failures | 0 failures in 34 searches |
 | trim_reset | trim_bench | logic | 0 unknown outputs | 0 |
 | trim_setup_slack | trim_flow | routed, slow and fast corners, 5 % derate | at least 0 ns | 1952.06 ns |
 | trim_hold_slack | trim_flow | routed | at least 0 ns | 0.179 ns (fast corner) |
 | trim_route | trim_flow | routed | 0 violations | 0 (routing, antenna and the kit's DRC deck without density) |
 
-Every phase margin is the lower of the phase 1 and phase 2 results. signoff/ota1.toml passes with zero DRC errors in the kit's deck, an LVS match, 24,616 um² and 1,027 fF of wiring, and tools/kit_rules.py finds the farthest N+ point 10.6 um from a substrate tie and no wide line beside a neighbour within its rule. All four planted faults are caught: the copied clkgen capacitor (clkgen_gap), the dropped substrate tie in the ota1 layout, the halved sampling capacitor (sndr, through the model's own block simulation) and the trim search threshold (trim_bench).
+Every phase margin is the lower of the phase 1 and phase 2 results. signoff/ota1.toml passes with zero DRC errors in the kit's deck, an LVS match of 68 devices, 32,188 um² and 1,476 fF of wiring, and tools/kit_rules.py finds the farthest N+ point 15.6 um from a substrate tie and no wide line beside a neighbour within its rule. All four planted faults are caught: the copied clkgen capacitor (clkgen_gap), the missing n-tap of the cmfb1 PMOS switch row in the ota1 layout (drc), the halved sampling capacitor (sndr, through the model's own block simulation) and the trim search threshold (trim_bench).
 
-The model and the transistors give the same ones density at every corner (model_difference 0), and the transistors are within 0.0025 of the ideal loop. The SNDR row is met with about 0.2 dB to spare at fast_hot, after six attempts on ota1's noise (doc/design_failures.rst), and its thermal and flicker lines are estimates from .noise; doc/datasheet.rst gives the noise budget as simulated. The stretch row is printed and gates nothing. doc/sndr_sweep.rst gives SNDR against input level.
+ota1 was redrawn in this revision. M7 and M8, the booster_p cascodes, now have their bodies on vrp, the level to which booster_p holds their sources, and share one well there, so no well sits on sp or sn. The wells on inner nets are tail (1,148 um², 187 fF) and vrp (301 um², 62 fF), with the zero-bias values of the kit's NWell-to-substrate diode (70.1 aF/um², 0.471 fF/um and 5.6 fF a well, from diodes.lib), so the added capacitance is an upper bound for wells under reverse bias. The halves of every differential pair run on neighbouring mirrored tracks. tools/symmetry.py reads the extracted netlist in CI: the largest difference between the halves of a pair is 0.34 % (inp against inn, 28 % before the redraw) and the largest one-sided coupling of a bias or control net 0.59 fF (nbias to inp, ctrl 9.1 fF before), against the aims of 5 % and 1 fF. The price is coupling between the halves (foldp to foldn about 23 fF). The sinks and the PMOS sources are common centroids at finger level, and every matched row ends in dummies, except the booster mirror loads and the bias mirrors.
 
-The input pair, now 120 um wide, raised gm1, so the trim steps at 0 C are 1.44 to 1.68 mV and the smallest trim range is ±22.4 mV, below the plan's ±23.25 mV, while the offset before trim stays within -2.60 to 1.25 mV (3 sigma). One sample at slow_hot (sample 6) read its held-phase scale as 0.87 against 1.01 to 1.04 for every other sample, so its trim steps read about 12 % low; this was not investigated further. The DC sweep of doc/dc_sweep.rst ran all 20 cases with the bench before the model was added to it: every density is within 0.0025 of the ideal loop's, and slow_hot at -0.20 stopped once and went through on its rerun. make crossings was run again with the resized ota1 (commit f244772): every row of ota1_gain, stb, int1_settle, startup and clkgen is met at all five crossings (doc/crossings.rst).
+ota1 was also resized for headroom at every corner (doc/design_failures.rst). ota1_gain prints the smallest saturation margin (V_DS less the PSP model's own vdsat) over the 33 cascodes, sources and booster devices at the two ends of the ±0.3 V swing, and names the device in its log. The booster loops gained margin (pm_boost_p from 48.6 to 78.5 deg at worst, pm_boost_n from 53.4 to 67.0 deg), while the gain fell by about 1 dB to 84.2 dB at slow_hot.
+
+The SNDR is the SNDR of the in-band noise power averaged over seeds 1 to 4, and its thermal and flicker lines are estimates from .noise; doc/datasheet.rst gives the noise budget as simulated. It is met with 0.7 dB to spare at fast_hot. The stretch row is printed and gates nothing. The trim DAC's diode now has 17 unit fingers, so the range reaches 23 mV each way at every corner with every seed, and the offset bench's calibration cycle follows a change cycle, which fixed the held scales of 0.87 to 0.92 that some samples read before. With the pins at plus or minus full scale (short high) some samples read an offset up to 2.75 mV away from that at the common mode (slow_hot), against at most 0.1 mV before the resize; no row bounds it and signoff/pending records it.
+
+The records outside CI describe earlier circuits: doc/dc_sweep.rst that of b4587d2, doc/crossings.rst that of 827060a. ``make sndr_sweep`` on 2fbcfc4 stopped at the bench's 10-minute limit, since four seeds at 33 levels take longer (doc/sndr_sweep.rst), so the SNDR-against-level plot of the datasheet is still that of 827060a.
+
+### Measurement tests
+
+Each of these mutations of the measurement code was applied to a copy of the tree, and the whole test suite was run there. Each makes the listed tests fail, and the unmutated tree passes all of them.
+
+| mutation | tests that fail |
+|---|---|
+| benches/ota1_gain.sp takes vecmax of the step gains instead of vecmin | tests/test_saturation.py::test_gain_is_the_lowest_step_wherever_it_lies (3 cases) |
+| benches/settle_band.spice uses a band of 0.1 % instead of 0.05 % | tests/test_int1_settle.py::test_rc_step_settles_in_tau_ln_2000 (2 cases) |
+| benches/trim_flow.py takes the best slack of the two corners | tests/test_trim_flow.py, 5 cases |
+| model/modulator.py gives kT/C as 8kT/C instead of 4kT/C | tests/test_model.py::test_ktc_variance_is_4kt_over_c, test_ktc_in_band_is_4kt_over_c_osr |
+| model/modulator.py takes a noise bandwidth of 1/(8 tau) | tests/test_model.py::test_thermal_noise_bandwidth_is_one_over_four_tau, test_thermal_in_band_at_the_typical_corner |
 
 ## Simulation time
 
-Every transistor-level bench drives clk from a pulse source with 5 ns edges. The kit's MOS model is compiled Verilog-A without Newton limiting, and ngspice starts every retry of a failed step from the last, diverged Newton iterate (its OSDI load evaluates the devices at that iterate, and no predictor brings back the last accepted point), so one diverged step ends a run with "timestep too small". The benches therefore hold the step short where the logic switches. The whole-circuit bench (benches/modulator.py) places breakpoints for 25 ns after each clock edge, 0.25 ns apart after a rising edge and 0.5 ns apart after a falling one, and 5 ns apart through the supply ramp; ngspice restarts its step at a tenth of the gap after each. A pacer on nodes of its own (benches/pacer.spice) runs a sine while the comparator regenerates, and the run ends 1 ns into the clock edge after its last cycle. Every stop seen with this kind of control came 7.5 to 21 ns after a rising edge, where the comparator has fired and clkgen's new phase arrives, and a run with other steps went through the same place. So a run that stops with "timestep too small" is run once more from the start with every edge breakpoint half a spacing later, and prints reruns = 1. The other transistor benches use sine pacers after each edge. doc/design_failures.rst records the nine attempts.
-
-clkgen has 72 transistors (194 before), and the whole circuit 333. In a 13-cycle run at typ on an otherwise idle machine 111 of 130 s went to loading the matrix, which is the evaluation of the PSP devices: 2.0 ms an iteration.
+Every transistor-level bench drives clk from a pulse source with 5 ns edges. The kit's MOS model is compiled Verilog-A without Newton limiting, and ngspice starts every retry of a failed step from the last, diverged Newton iterate (its OSDI load evaluates the devices at that iterate, and no predictor brings back the last accepted point), so one diverged step ends a run with "timestep too small". The benches therefore hold the step short where the logic switches. The whole-circuit bench (benches/modulator.py) places breakpoints for 25 ns after each clock edge, 0.25 ns apart after a rising edge and 0.5 ns apart after a falling one, and 5 ns apart through the supply ramp; ngspice restarts its step at a tenth of the gap after each. A pacer on nodes of its own (benches/pacer.spice) runs a sine while the comparator regenerates, shut through the supply ramp, and the run ends 1 ns into the clock edge after its last cycle. Every stop seen with this kind of control came 7.5 to 21 ns after a rising edge, where the comparator has fired and clkgen's new phase arrives, and a run with other steps went through the same place. So a run that stops with "timestep too small" is run once more from the start with every edge breakpoint half a spacing later, and prints reruns = 1. The other transistor benches use sine pacers after each edge. doc/design_failures.rst records the nine attempts on the step control.
 
 | run | step control | CPU seconds | Newton iterations a cycle |
 |---|---|---|---|
@@ -78,13 +95,29 @@ clkgen has 72 transistors (194 before), and the whole circuit 333. In a 13-cycle
 | typ, 13 cycles, idle machine | attempt 7, breakpoints 0.25 ns apart and sine pacers | 130 | 4,312 |
 | four corners, 410 cycles, clean-clone CI of 13053ec | attempt 8, breakpoints 0.5 ns apart | 2,180 to 2,307 | 2,393 to 2,568 |
 | four corners, 410 cycles, clean-clone CI of b4587d2 | attempt 9, the present one | 2,762 to 2,960 | 2,961 to 3,103 |
-| four corners, 70 cycles (short_mode), clean-clone CI of b4587d2 | attempt 9 | 561 to 932 (typ ran twice) | 3,120 to 3,682 |
 | four corners, 410 cycles, clean-clone CI of 827060a (ota1 resized for noise) | attempt 9 | 2,304 to 2,389 | 2,924 to 3,073 |
-| four corners, 70 cycles (short_mode), clean-clone CI of 827060a | attempt 9 | 404 to 496 | 3,055 to 3,632 |
+| four corners, 410 cycles, clean-clone CI of fe7d58c (ota1 redrawn and resized) | attempt 9 | 2,878 to 3,049 | 2,898 to 2,981 |
 
-Iterations a cycle count the supply ramp and the ten reset cycles with the cycles after reset, so short runs read higher. The present control costs about 3,000 iterations a cycle and 38 to 40 minutes of CPU a corner, against the targets of 2,000 iterations and 15 minutes (signoff/pending); at 2.0 ms an iteration, 15 minutes would allow about 1,100 iterations a cycle.
+Iterations a cycle count the supply ramp and the ten reset cycles with the cycles after reset. The redrawn ota1 extracts as 178 device instances against 124 (its dummies and the fingers of its common centroids), 310 in the whole circuit against 256, and an iteration of the whole circuit took 2.5 ms in the run of fe7d58c against 1.9 ms in that of 827060a.
 
-In the clean-clone CI run of 827060a (one ngspice thread a run, 8 cores, with a make sndr_sweep at the lowest priority beside it for its first 20 minutes) the benches took: modulator 2,304 to 2,389 s a corner for the transistors and 44 to 49 s for the model's block simulations and run, short_mode 404 to 496 s, offset 32.7 to 37.6 s a sample (2,807 s for the 80), model_sndr 56 to 59 s, trim_bench 42 s, trim_flow 247 s, and for the decks (wall time of each run) int1_settle 236 to 241 s, startup 182 to 260 s, stb 91 to 187 s, ota1_gain 61 to 66 s and clkgen 11 to 12 s a corner. The whole of CI took 17,795 s of CPU (297 minutes) and 54 minutes on 8 cores, against the 200 CPU-minutes planned (signoff/pending). A second clean-clone CI run, of c124254 (the model's wrdata reader shared with the benches), printed the same value for every row and took 17,467 s of user CPU (292 minutes) and 54 minutes, with the modulator at 2,223 to 2,371 s a corner. The run of b4587d2 took 20,514 s (342 minutes) and 73 minutes with four DC-sweep runs beside it.
+CPU of each bench in the clean-clone CI run of fe7d58c (one ngspice thread a run, 8 cores busy, a make sndr_sweep at the lowest priority beside it for its first 20 minutes). Command benches print their own CPU; a deck's figure is the wall time of its single-threaded run. Every run's CPU time grows by 30 to 60 % when all cores are busy: int1_settle took 125 s, startup 170 s and stb 105 to 117 s a corner alone.
+
+| bench | runs | CPU a run (s) | CPU in all (min) |
+|---|---|---|---|
+| modulator (transistors and model) | 4 | 2,957 to 3,144 | 204.5 |
+| offset | 80 | 46 to 61 | 68.2 |
+| short_mode (51 cycles, no model) | 4 | 481 to 506 | 32.9 |
+| int1_settle | 4 | 206 to 218 | 14.2 |
+| startup | 4 | 206 to 211 | 13.9 |
+| stb | 4 | 133 to 161 | 10.0 |
+| ota1_gain, both configurations | 8 | 92 to 112 | 14.1 |
+| model_sndr | 4 | 86 to 108 | 6.1 |
+| clkgen | 4 | 12 to 16 | 0.9 |
+| trim_flow, trim_bench | 1, 1 | 283, 42 | 5.4 |
+| planted faults (model_sndr, clkgen and trim_bench reruns, the layout fault) | 10 | | 9.1 |
+| ota1 DRC, LVS, extraction, tests, layout and netlists | | | about 3 |
+
+The whole of CI took 372 minutes of user CPU and 71 minutes on 8 cores, against the 220 CPU-minutes that the specification's work now allows (signoff/pending, ci_cpu). The run of 827060a took 297 CPU-minutes and 54 minutes. This revision made short_mode, int1_settle, startup and stb leaner (20 to 110 s a corner each on a quiet machine), but the larger extraction of the redrawn ota1 made the whole-circuit bench about 28 % dearer.
 
 ## Use
 
@@ -93,14 +126,14 @@ Set-up on a fresh machine needs ngspice 45 with OSDI, xschem, Magic, netgen and 
 | command | what it does |
 |---|---|
 | `make` | builds the netlists and runs the whole circuit at typical, printing its ones density and power |
-| `make layout` | draws ota1 in Magic and writes build/layout/ota1.gds |
-| `make test` | what CI runs: builds every netlist and the layout, runs the tests in tests/, measures LU.b and the wide-line spaces on the ota1 GDS (tools/kit_rules.py), then runs `signoff run` on each configuration in signoff/ side by side and prints each report whole, signoff/modulator.toml first |
+| `make layout` | draws ota1 in Magic, writes build/layout/ota1.gds and lists its n-wells in build/layout/ota1_wells.spice (tools/nwell.py) |
+| `make test` | what CI runs: builds every netlist and the layout, runs the tests in tests/, measures LU.b and the wide-line spaces on the ota1 GDS (tools/kit_rules.py), lists the n-wells, prints the symmetry of the extracted ota1 (tools/symmetry.py), then runs `signoff run` on each configuration in signoff/ side by side, prints each report whole, signoff/modulator.toml first, and prints signoff/pending at the end |
 | `make dc_sweep` | the whole circuit at five DC inputs from -0.45 to +0.45 of full scale at every corner, recorded in doc/dc_sweep.rst (about 16 CPU-hours) |
 | `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives (crossings/crossings.toml), recorded in doc/crossings.rst |
 | `make sndr_sweep` | SNDR against input level on the model at typ and fast_hot, recorded in doc/sndr_sweep.rst |
 | `make datasheet RUN=...` | the plots of doc/datasheet.rst from the spec folder of a signoff run and the SNDR sweep |
 
-`.ci/run` installs what CI needs and calls `make test`. Each configuration's report ends in its own verdict line. In the clean-clone CI run of 827060a (exit 0) they were `SIGNOFF PASS modulator` and then, as the last line, `SIGNOFF PASS ota1`. signoff/pending keeps the project's own open rows (the CPU of the whole-circuit bench and the risk of a second numerical stop in one run), which no signoff check judges.
+`.ci/run` installs what CI needs and calls `make test`. Each configuration's report ends in its own verdict line. In the clean-clone CI run of fe7d58c (exit 0) they were `SIGNOFF PASS modulator` and then `SIGNOFF PASS ota1`, the last signoff line, followed by the list of signoff/pending. signoff/pending keeps the project's own open rows (the CPU of the whole-circuit bench and of CI, the risk of a second numerical stop in one run, the offset shift with the pins at full scale), which no signoff check judges, and one row whose reason starts with 'tool:' for the n-well capacitance that signoff's extraction lacks.
 
 ## Files
 
@@ -115,6 +148,6 @@ Set-up on a fresh machine needs ngspice 45 with OSDI, xschem, Magic, netgen and 
 | model/ | the ideal second-order loop, the modulator model with its block simulations and spectrum, and the power-up trim search |
 | signoff/ | the configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossings, which CI does not run |
-| tools/ | the own check of two kit rules, the sweeps outside CI and the datasheet plots |
+| tools/ | the own checks of two kit rules, of the n-wells and of the extracted symmetry, the sweeps outside CI and the datasheet plots |
 | tests/ | tests of the measurement code, cases and the planted faults |
 | doc/ | the datasheet and its plots, the design review, the design failures, the DC sweep, the SNDR sweep and the crossings |
