@@ -1,4 +1,4 @@
-* ota1 extraction typed by hand: gpn has no capacitor
+* ota1 extraction typed for this test: gpn has no capacitor
 .subckt ota1 vdd vss inp inn outp outn ibias foldp foldn p1 p1b p2 p2b
 + gnp gnn gpp gpn ctrl
 Cw0 foldp vss 10f

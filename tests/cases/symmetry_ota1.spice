@@ -1,4 +1,4 @@
-* ota1 extraction typed by hand: foldp carries 0.4 fF more than foldn and ctrl leans 0.9 fF to foldp
+* ota1 extraction typed for this test: foldp carries 0.4 fF more than foldn and ctrl leans 0.9 fF to foldp
 .subckt ota1 vdd vss inp inn outp outn ibias foldp foldn p1 p1b p2 p2b
 + gnp gnn gpp gpn ctrl
 Cw0 foldp vss 10f
