@@ -125,7 +125,7 @@ Set-up on a fresh machine needs ngspice 45 with OSDI, xschem, Magic, netgen and 
 
 | command | what it does |
 |---|---|
-| `make` | builds the netlists and runs the whole circuit at typical, printing its ones density and power |
+| `make` | builds the netlists and the ota1 layout and runs the whole circuit at typical, printing its ones density and power |
 | `make layout` | draws ota1 in Magic, writes build/layout/ota1.gds and lists its n-wells in build/layout/ota1_wells.spice (tools/nwell.py) |
 | `make test` | what CI runs: builds every netlist and the layout, runs the tests in tests/, measures LU.b and the wide-line spaces on the ota1 GDS (tools/kit_rules.py), lists the n-wells, prints the symmetry of the extracted ota1 (tools/symmetry.py), then runs `signoff run` on each configuration in signoff/ side by side, prints each report whole, signoff/modulator.toml first, and prints signoff/pending at the end |
 | `make dc_sweep` | the whole circuit at five DC inputs from -0.45 to +0.45 of full scale at every corner, recorded in doc/dc_sweep.rst (about 16 CPU-hours) |
