@@ -345,6 +345,6 @@ The stretch figure of 86 dB SNDR at typical is out of reach for this loop. The m
 
 The SNDR margin at fast_hot is about 0.7 dB on the noise averaged over four seeds (0.5 dB on the lowest seed), and the thermal and flicker lines are estimates from .noise rather than a periodic noise analysis.
 
-With the pins at plus or minus full scale while short is high, some mismatch samples read an offset up to 2.75 mV away from the one at the common mode (slow_hot, offset bench), so a search run while the pins carry a large signal can end that far from the trim that the common mode gives. The cause was not investigated.
+The offset bench reads the offset of its first full-scale cycle up to 2.75 mV away from that of its start cycles in some mismatch samples (slow_hot). Swapping the two full-scale cycles moves the same values to the other cycle, so that cycle still settles from the release of rst and the pins play no part. The offsets before trim in the table above may carry part of that settling.
 
 rst_n of the trim search is not synchronised inside the block, so the power-on reset must release it between 2 ns and 100 ns after a rising clock edge.

@@ -214,8 +214,8 @@ Held scale of 0.87 to 0.92 on some offset samples (slow_hot)
 Trim range below 23 mV at slow_cold
    The 120 um input pair raised gm1, so one unit of the trim DAC moved the offset less and the smallest range at slow_cold was 22.37 mV in the clean-clone CI run of 827060a (21.5 to 25.4 mV over 20 samples on the schematic with the corrected calibration), against the 23 mV that the specification gives. The DAC's diode went from 19 to 17 unit fingers, which scales every step by 1.12: 24.2 to 28.6 mV at slow_cold on the schematic. A project row (trim_range) now holds every sample at every corner to 23 mV.
 
-Offset shift with the pins at full scale (open)
-   After the headroom resize, the offset that some samples read with the pins at plus or minus full scale and short high lies up to 1.53 mV (slow_cold) and 2.75 mV (slow_hot) from the one at the common mode, in the clean-clone CI run of fe7d58c, against at most 0.1 mV before. No row bounds this figure. Its cause was not investigated, and signoff/pending keeps it open.
+Offset shift in the first full-scale cycle (open)
+   After the headroom resize, the offset that some samples read in the first full-scale cycle lies up to 1.53 mV (slow_cold) and 2.75 mV (slow_hot) from the one of the start cycles, in the clean-clone CI run of fe7d58c, against at most 0.1 mV before. A run at slow_hot with the two full-scale cycles swapped (12 samples, extracted) moved the same values to the other cycle to four digits, so the pins play no part. The third clocked cycle after the release of rst still settles from it, and the start cycles may carry part of that settling too. No row bounds this figure, and signoff/pending keeps it open.
 
 Benches
 -------
