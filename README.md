@@ -67,7 +67,7 @@ ota1 was also resized for headroom at every corner (doc/design_failures.rst). ot
 
 The SNDR is the SNDR of the in-band noise power averaged over seeds 1 to 4, and its thermal and flicker lines are estimates from .noise; doc/datasheet.rst gives the noise budget as simulated. It is met with 0.7 dB to spare at fast_hot. The stretch row is printed and gates nothing. The trim DAC's diode now has 17 unit fingers, so the range reaches 23 mV each way at every corner with every seed, and the offset bench's calibration cycle follows a change cycle, which fixed the held scales of 0.87 to 0.92 that some samples read before. In the first full-scale cycle of the offset bench some samples read an offset up to 2.75 mV away from that of the start cycles (slow_hot), against at most 0.1 mV before the resize. A run with the two full-scale cycles swapped moved the same values to the other cycle, so the cycle still settles from the release of rst and the pins play no part; no row bounds it and signoff/pending records it.
 
-The records outside CI describe earlier circuits: doc/dc_sweep.rst that of b4587d2, doc/crossings.rst that of 827060a. ``make sndr_sweep`` on 2fbcfc4 stopped at the bench's 10-minute limit, since four seeds at 33 levels take longer (doc/sndr_sweep.rst), so the SNDR-against-level plot of the datasheet is still that of 827060a.
+The records outside CI describe earlier circuits: doc/dc_sweep.rst that of b4587d2, doc/crossings.rst that of 827060a. `make sndr_sweep` on 2fbcfc4 stopped at the bench's 10-minute limit, since four seeds at 33 levels take longer (doc/sndr_sweep.rst), so the SNDR-against-level plot of the datasheet is still that of 827060a.
 
 ### Measurement tests
 
