@@ -116,7 +116,7 @@ Start-up and trim sequence
      - Condition
    * - supply ramp with rst high
      - 10 us
-     - every branch within 5 % of its current by 13.5 us at the slowest corner (startup bench)
+     - every branch within 5 % of its current by 16.0 us at slow_cold, the slowest corner (startup bench)
    * - rst released
      - 
      - both virtual grounds at 0.30 V (startup bench)
@@ -127,7 +127,7 @@ Start-up and trim sequence
      - 
      - conversion with the trim code held
 
-For each bit the search sets the trial bit, waits 16 cycles for the loop to settle and counts ones over 4096 cycles. It keeps the bit while the count stays above 2048. A last count at the code above the result follows, and the code whose count lies nearer 2048 is kept. One trim step moves the count by 6 to 8, so the residual offset stays within about one step.
+For each bit the search sets the trial bit, waits 16 cycles for the loop to settle and counts ones over 4096 cycles. It keeps the bit while the count stays above 2048. A last count at the code above the result follows, and the code whose count lies nearer 2048 is kept. One trim step moves the count by 6 to 10 (the trim step row of the performance table), so the residual offset stays within about one step.
 
 Performance
 -----------
