@@ -242,13 +242,13 @@ stb without an operating point on a stale extraction
    With an ota1 layout drawn before every net was labelled, stb stopped at typ with "singular matrix" at xdut.xint1.xota.nbias and xdut.xint1.xota.vrp, because its monitor probes named nets that the extraction did not have. Every routed net now carries a label, and stb runs at every corner.
 
 Whole-circuit bench dearer after the redraw
-   The clean-clone CI run of fe7d58c took 2,878 to 3,049 s of CPU a corner for the whole circuit against 2,304 to 2,389 s for 827060a, with about the same number of Newton iterations a cycle. The redrawn ota1 extracts as 178 device instances against 124, because every dummy and every finger of the common centroids is a device of its own, so the whole circuit has 310 PSP devices against 256 and an iteration took 2.5 ms against 1.9 ms. Nothing was changed for it in this issue (signoff/pending, modulator_cpu and ci_cpu).
+   The clean-clone CI run of fe7d58c took 2,878 to 3,049 s of CPU a corner for the whole circuit against 2,304 to 2,389 s for 827060a, with about the same number of Newton iterations a cycle. The redrawn ota1 extracts as 178 device instances against 124, because every dummy and every finger of the common centroids is a device of its own, so the whole circuit has 310 PSP devices against 256 and an iteration took 2.5 ms against 1.9 ms. Nothing has been changed for it since (signoff/pending, modulator_cpu and ci_cpu).
 
 make -n test read inside make test
    The test that reads ``make -n`` on a clean copy of the tree passed alone but failed in the first clean-clone CI run, because under ``make test`` the inner make inherited the outer make's level and printed "Entering directory" with the temporary path, which holds the word pytest. The test now runs make without the outer make's level and flags and with ``--no-print-directory``, and looks for the whole command ``python3 -m pytest``.
 
 SNDR sweep ended by the bench's time-out
-   With four noise seeds at each of 33 input levels, ``make sndr_sweep`` needs about 15 minutes of loop runs a corner, past the 10 minutes that signoff/modulator.toml allows the model_sndr bench, and on revision 2fbcfc4 both corners stopped at that limit (doc/sndr_sweep.rst, run at the lowest priority beside a CI run). The sweep needs fewer levels or a longer limit of its own; it was not run again in this issue.
+   With four noise seeds at each of 33 input levels, ``make sndr_sweep`` needs about 15 minutes of loop runs a corner, past the 10 minutes that signoff/modulator.toml allows the model_sndr bench, and on revision 2fbcfc4 both corners stopped at that limit (doc/sndr_sweep.rst, run at the lowest priority beside a CI run). The sweep needs fewer levels or a longer limit of its own; it has not been run again since.
 
 DC sweep ended by the bench's time-out
    ``make dc_sweep`` was started with 16 cases on three cores beside four other whole-circuit runs, so each ran at about a third of a core, and signoff ended every case at the bench's time-out of 60 minutes of wall time before it could finish (the record showed each as not run to the end). The sweep is run through ``make dc_sweep``, one case a core (``JOBS``, 8), with nothing else beside it.

@@ -97,27 +97,28 @@ Every transistor-level bench drives clk from a pulse source with 5 ns edges. The
 | four corners, 410 cycles, clean-clone CI of b4587d2 | attempt 9, the present one | 2,762 to 2,960 | 2,961 to 3,103 |
 | four corners, 410 cycles, clean-clone CI of 827060a (ota1 resized for noise) | attempt 9 | 2,304 to 2,389 | 2,924 to 3,073 |
 | four corners, 410 cycles, clean-clone CI of fe7d58c (ota1 redrawn and resized) | attempt 9 | 2,878 to 3,049 | 2,898 to 2,981 |
+| four corners, 410 cycles, clean-clone CI of 862a0e7 (same circuit, slower machine) | attempt 9 | 5,416 to 5,579 | 2,898 to 2,981 |
 
 Iterations a cycle count the supply ramp and the ten reset cycles with the cycles after reset. The redrawn ota1 extracts as 178 device instances against 124 (its dummies and the fingers of its common centroids), 310 in the whole circuit against 256, and an iteration of the whole circuit took 2.5 ms in the run of fe7d58c against 1.9 ms in that of 827060a.
 
-CPU of each bench in the clean-clone CI run of fe7d58c (one ngspice thread a run, 8 cores busy, a make sndr_sweep at the lowest priority beside it for its first 20 minutes). Command benches print their own CPU; a deck's figure is the wall time of its single-threaded run. Every run's CPU time grows by 30 to 60 % when all cores are busy: int1_settle took 125 s, startup 170 s and stb 105 to 117 s a corner alone.
+CPU of each bench in the clean-clone CI run of 862a0e7 (one ngspice thread a run, 8 cores, nothing else started beside it). Command benches print their own CPU; a deck's figure is the wall time of its single-threaded run, and the faults' figure is the wall time of signoff's faults check. The circuit, the benches and the Newton iterations a cycle are those of fe7d58c, but each bench took 1.6 to 2.2 times its CPU in all of that run (short_mode 895 to 959 s a run against 481 to 506 s), so this machine was slower; the cause was not looked into.
 
 | bench | runs | CPU a run (s) | CPU in all (min) |
 |---|---|---|---|
-| modulator (transistors and model) | 4 | 2,957 to 3,144 | 204.5 |
-| offset | 80 | 46 to 61 | 68.2 |
-| short_mode (51 cycles, no model) | 4 | 481 to 506 | 32.9 |
-| int1_settle | 4 | 206 to 218 | 14.2 |
-| startup | 4 | 206 to 211 | 13.9 |
-| stb | 4 | 133 to 161 | 10.0 |
-| ota1_gain, both configurations | 8 | 92 to 112 | 14.1 |
-| model_sndr | 4 | 86 to 108 | 6.1 |
-| clkgen | 4 | 12 to 16 | 0.9 |
-| trim_flow, trim_bench | 1, 1 | 283, 42 | 5.4 |
-| planted faults (model_sndr, clkgen and trim_bench reruns, the layout fault) | 10 | | 9.1 |
-| ota1 DRC, LVS, extraction, tests, layout and netlists | | | about 3 |
+| modulator (transistors and model) | 4 | 5,495 to 5,649 | 370.0 |
+| offset | 80 | 103 to 114 | 145.1 |
+| short_mode (51 cycles, no model) | 4 | 895 to 959 | 61.8 |
+| startup | 4 | 436 to 446 | 29.5 |
+| int1_settle | 4 | 357 to 372 | 24.3 |
+| ota1_gain, both configurations | 8 | 161 to 181 | 22.8 |
+| stb | 4 | 263 to 303 | 19.2 |
+| model_sndr | 4 | 184 to 237 | 13.5 |
+| trim_flow, trim_bench | 1, 1 | 523, 79 | 10.0 |
+| clkgen | 4 | 24 to 26 | 1.6 |
+| planted faults (model_sndr, clkgen and trim_bench reruns, the layout fault) | 10 | | 313 s and 29 s of wall time; CPU not split out |
+| ota1 DRC, LVS, extraction, tests, layout and netlists | | | not split out |
 
-The whole of CI took 372 minutes of user CPU and 71 minutes on 8 cores, against the 220 CPU-minutes that the specification's work now allows (signoff/pending, ci_cpu). The run of 827060a took 297 CPU-minutes and 54 minutes. This revision made short_mode, int1_settle, startup and stb leaner (20 to 110 s a corner each on a quiet machine), but the larger extraction of the redrawn ota1 made the whole-circuit bench about 28 % dearer.
+The whole of CI took 697 minutes of user CPU and 130 minutes on 8 cores (exit 0), against the 220 CPU-minutes that the specification's work now allows (signoff/pending, ci_cpu). The modulator bench at fast_hot ran for 5,689 s (95 minutes, from its files' first and last write times) against the 100 minutes that signoff/modulator.toml gives it. The run of fe7d58c, on the same circuit, took 372 CPU-minutes and 71 minutes (modulator 204.5, offset 68.2, short_mode 32.9 CPU-minutes), and that of 827060a 297 CPU-minutes and 54 minutes.
 
 ## Use
 
